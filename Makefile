@@ -1,0 +1,51 @@
+# Empis flow for the default design point (the 0.7 V sampler)
+
+DESIGN   := designs/sampler_0v7
+SIZES    := build/sampler/sizes.tcl
+NETLIST  := build/netlist/sampler.spice
+GDS      := build/gds/sampler.gds
+LEF      := build/lef/sampler.lef
+BENCHES  := $(patsubst xschem/tb/%.sch,build/benches/%.spice,$(wildcard xschem/tb/*.sch))
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x
+
+.PHONY: all sizes netlist benches layout signoff test unit clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+sizes: $(SIZES)
+netlist: $(NETLIST)
+benches: $(BENCHES)
+layout: $(GDS)
+
+$(SIZES): $(DESIGN)/sizes.tcl
+	mkdir -p $(dir $@)
+	cp $< $@
+
+# xschem exits 0 and writes W=? when a size key is missing, so the netlist is checked
+$(NETLIST): $(SIZES) xschem/xschemrc xschem/sampler.sch xschem/sampler.sym xschem/bootstrap_switch.sch xschem/bootstrap_switch.sym
+	mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; source $(SIZES)' -o $(dir $@) -N $(notdir $@) xschem/sampler.sch
+	@if grep -n -e '?' -e tcleval $@; then echo "$@: a size was not evaluated" >&2; rm -f $@; exit 1; fi
+
+build/benches/%.spice: xschem/tb/%.sch $(SIZES) xschem/xschemrc xschem/sampler.sym
+	mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; source $(SIZES)' -o $(dir $@) -N $(notdir $@) $<
+	@if grep -n -e tcleval $@; then echo "$@: a value was not evaluated" >&2; rm -f $@; exit 1; fi
+
+$(GDS) $(LEF): $(SIZES) layout/sampler.tcl
+	mkdir -p build/layout build/gds build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl < /dev/null
+	test -s $(GDS) && test -s $(LEF)
+
+signoff: $(NETLIST) $(BENCHES) $(GDS) $(LEF)
+	signoff run signoff/sampler.toml
+
+unit: $(NETLIST) $(BENCHES)
+	tclsh tests/all.tcl
+
+test: unit signoff
+
+clean:
+	rm -rf build

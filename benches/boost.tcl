@@ -1,0 +1,100 @@
+# Boost current, boosted VGS and switching order over the input ramp in boost.dat
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
+proc edge {name times values level direction from to period} {
+    set time [wrdata::crossing $times $values $level $direction $from $to]
+    if {$time eq ""} {
+        wrdata::fail "$name not found in period $period"
+    }
+    return $time
+}
+
+wrdata::main {
+    set columns {time ph1 ph2 gb vcm inp inn gp gn cbtp cbtn tgc rchp rchn ivdd}
+    set period $wrdata::period
+    set first_period 16
+    set last_period 79
+    set threshold 0.4
+    set vdd [wrdata::supply]
+    set half_vdd [expr {$vdd / 2.0}]
+
+    set path [wrdata::data_path boost.dat]
+    set record [wrdata::read $path $columns]
+    dict with record {}
+    if {[llength $time] < 2} {
+        wrdata::fail "$path: [llength $time] rows, too few for a transient"
+    }
+    wrdata::check_increasing $path $time
+
+    # ramp window
+    set start [expr {$first_period * $period}]
+    set stop [expr {($last_period + 1) * $period}]
+    if {[lindex $time 0] > $start} {
+        wrdata::fail [format "%s: the record starts at %.6g s, after the window start at %.6g s" \
+            $path [lindex $time 0] $start]
+    }
+    # A transient stopped at the window end can land a hair short of it.
+    set end [lindex $time end]
+    if {$end < $stop - 1e-3 * $period} {
+        wrdata::fail [format "%s: the record ends at %.6g s, before the window end at %.6g s" $path $end $stop]
+    }
+    set stop [expr {min($stop, $end)}]
+
+    # supply current
+    set charge [wrdata::integral $time $ivdd $start $stop]
+    set iavg [expr {-1e6 * $charge / ($stop - $start)}]
+
+    # gate-source voltages
+    set vgs(p) [lmap gate $gp source $inp {expr {$gate - $source}}]
+    set vgs(n) [lmap gate $gn source $inn {expr {$gate - $source}}]
+    set bottom [lmap gate $gb source $vcm {expr {$gate - $source}}]
+    set connect(p) [lmap top $cbtp gate $tgc {expr {$top - $gate}}]
+    set connect(n) [lmap top $cbtn gate $tgc {expr {$top - $gate}}]
+    set recharge(p) $rchp
+    set recharge(n) $rchn
+
+    set vgs_min Inf
+    set order Inf
+    set order_from ""
+    for {set k $first_period} {$k <= $last_period} {incr k} {
+        set begin [expr {$k * $period}]
+        set finish [expr {($k + 1) * $period}]
+        set margins {}
+
+        # end of track
+        set ph1_fall [edge "PH1 falling edge" $time $ph1 $half_vdd fall $begin $finish $k]
+        set ph2_rise [edge "PH2 rising edge" $time $ph2 $half_vdd rise $ph1_fall $finish $k]
+        set bottom_off [edge "bottom-plate switch off" $time $bottom $threshold fall $ph1_fall $finish $k]
+        set probe [expr {$ph1_fall - 2e-9}]
+        foreach half {p n} {
+            set vgs_end [wrdata::value_at $time $vgs($half) $probe]
+            set vgs_min [expr {min($vgs_min, $vgs_end)}]
+            set main_off [edge "$half main switch off" $time $vgs($half) $threshold fall $ph1_fall $finish $k]
+            set recharge_on [edge "$half recharge on" $time $recharge($half) $threshold rise $ph1_fall $finish $k]
+            lappend margins \
+                bottom_main $half [expr {$main_off - $bottom_off}] \
+                main_ph2 $half [expr {$ph2_rise - $main_off}] \
+                main_recharge $half [expr {$recharge_on - $main_off}]
+        }
+
+        # start of track, from the PH2 falling edge before this period's PH1 rise
+        set ph2_fall [edge "PH2 falling edge" $time $ph2 $half_vdd fall \
+            [expr {$begin - $period / 2}] [expr {$begin + $period / 2}] $k]
+        foreach half {p n} {
+            set recharge_off [edge "$half recharge off" $time $recharge($half) $threshold fall \
+                $ph2_fall [expr {$begin + $period / 2}] $k]
+            set connect_on [edge "$half Cb connection to the gate" $time $connect($half) $threshold rise \
+                $ph2_fall [expr {$begin + $period / 2}] $k]
+            lappend margins recharge_connect $half [expr {$connect_on - $recharge_off}]
+        }
+
+        foreach {name half margin} $margins {
+            if {$margin < $order} {
+                set order $margin
+                set order_from "order_ns is the $name margin of the $half half in period $k"
+            }
+        }
+    }
+
+    list iavg_ua $iavg vgs_min_v $vgs_min order_ns [expr {$order * 1e9}] # $order_from
+}

@@ -1,0 +1,137 @@
+# Tests of benches/boost.tcl
+source [file join [file dirname [file normalize [info script]]] records.tcl]
+
+# order_ns and the margin, half and period named on its comment line
+proc order {result} {
+    if {![regexp -line {^# order_ns is the (\w+) margin of the (\w) half in period (\d+)$} \
+            [lindex $result 1] -> margin half k]} {
+        error "no order comment in: [lindex $result 1]"
+    }
+    list [format %.3f [figure $result order_ns]] $margin $half $k
+}
+
+test boost-1.1 {iavg of a 25 % duty square wave of 8 uA is 2 uA} -body {
+    close_to [figure [run_bench boost.tcl [boost_record square.dat]] iavg_ua] 2.0 1e-6
+} -result 1
+
+test boost-1.2 {iavg of 5 uA for 150 ns of 250 ns, settling periods left out} -body {
+    set settling {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend settling $k {current 100e-6}
+    }
+    set result [run_bench boost.tcl [boost_record window.dat {current 5e-6 duty 150.0} $settling]]
+    close_to [figure $result iavg_ua] 3.0 1e-6
+} -result 1
+
+test boost-2.1 {least VGS is taken from the P half when it is lower} -body {
+    figure [run_bench boost.tcl [boost_record vgs.dat {vgs_p 0.60 vgs_n 0.63}]] vgs_min_v
+} -result 0.6
+
+test boost-2.2 {least VGS is taken from the N half when it is lower} -body {
+    figure [run_bench boost.tcl [boost_record vgs.dat {vgs_p 0.63 vgs_n 0.61}]] vgs_min_v
+} -result 0.61
+
+test boost-2.3 {a dip in one period sets the least VGS} -body {
+    figure [run_bench boost.tcl [boost_record vgs.dat {} {70 {vgs_n 0.57}}]] vgs_min_v
+} -result 0.57
+
+test boost-3.1 {bottom_main is reported when it is the least} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {20 {bottom_off 117.6 main_off_n 119.1}}]]
+} -result {1.400 bottom_main p 20}
+
+test boost-3.2 {main_ph2 is reported when it is the least} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {33 {main_off_n 124.3}}]]
+} -result {1.200 main_ph2 n 33}
+
+test boost-3.3 {main_recharge is reported when it is the least} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {47 {recharge_on_p 120.2}}]]
+} -result {1.200 main_recharge p 47}
+
+test boost-3.4 {recharge_connect is reported when it is the least} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {61 {recharge_off_n 250.8}}]]
+} -result {1.200 recharge_connect n 62}
+
+test boost-3.5 {least margin picked when it comes first, in the P half} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {20 {main_off_p 124.2} 50 {main_off_n 123.9}}]]
+} -result {1.300 main_ph2 p 20}
+
+test boost-3.6 {least margin picked when it comes last, in the N half} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {20 {main_off_p 123.9} 50 {main_off_n 124.2}}]]
+} -result {1.300 main_ph2 n 50}
+
+test boost-4.1 {a margin just under 1 ns reads under} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {30 {main_off_n 124.51}}]]
+} -result {0.990 main_ph2 n 30}
+
+test boost-4.2 {a margin just over 1 ns reads over} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {30 {main_off_n 124.49}}]]
+} -result {1.010 main_ph2 n 30}
+
+test boost-4.3 {a switch that turns off late reads a negative margin} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {40 {bottom_off 119.5 main_off_n 119.2}}]]
+} -result {-0.500 bottom_main p 40}
+
+test boost-4.4 {the PH thresholds follow SIGNOFF_VDD} -setup {
+    set env(SIGNOFF_VDD) 0.9
+} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {30 {main_off_n 124.51}}]]
+} -cleanup {
+    unset env(SIGNOFF_VDD)
+} -result {1.133 main_ph2 n 30}
+
+test boost-5.1 {the data file is taken from SIGNOFF_DIR} -setup {
+    file mkdir [file join $scratch run]
+    file rename -force [boost_record boost.dat {vgs_n 0.62}] [file join $scratch run boost.dat]
+    set env(SIGNOFF_DIR) [file join $scratch run]
+} -body {
+    figure [run_bench boost.tcl] vgs_min_v
+} -cleanup {
+    unset env(SIGNOFF_DIR)
+} -result 0.62
+
+test boost-6.1 {a missing file fails} -body {
+    refused [run_bench boost.tcl [file join $scratch none.dat]] {no such file}
+} -result {1 {} 1}
+
+test boost-6.2 {a short file fails} -body {
+    refused [run_bench boost.tcl [file join $cases boost_short.dat]] {ends at .* before the window end}
+} -result {1 {} 1}
+
+test boost-6.3 {a garbled field fails} -body {
+    refused [run_bench boost.tcl [file join $cases boost_garbled.dat]] {line 4, column gn: 'nan'}
+} -result {1 {} 1}
+
+test boost-6.4 {a missing column fails} -body {
+    refused [run_bench boost.tcl [file join $cases boost_nocolumn.dat]] {no column 'ivdd'}
+} -result {1 {} 1}
+
+test boost-6.5 {a record that stops before the last period fails} -body {
+    set path [boost_record cut.dat]
+    set lines [split [string trimright [viewFile $path]] \n]
+    write_file cut.dat [join [lrange $lines 0 end-40] \n]
+    refused [run_bench boost.tcl $path] {before the window end}
+} -result {1 {} 1}
+
+test boost-6.6 {time going back fails} -body {
+    set path [boost_record back.dat]
+    set lines [split [viewFile $path] \n]
+    set swapped [lindex $lines 101]
+    lset lines 101 [lindex $lines 100]
+    lset lines 100 $swapped
+    write_file back.dat [join $lines \n]
+    refused [run_bench boost.tcl $path] {time goes back at row 100}
+} -result {1 {} 1}
+
+test boost-6.7 {a main switch that never turns off fails} -body {
+    refused [run_bench boost.tcl [boost_record stuck.dat {} {40 {vgs_n 0.35}}]] {n main switch off not found in period 40}
+} -result {1 {} 1}
+
+test boost-6.8 {a SIGNOFF_VDD that is not a number fails} -setup {
+    set env(SIGNOFF_VDD) 0.7V
+} -body {
+    refused [run_bench boost.tcl [boost_record boost.dat]] {SIGNOFF_VDD}
+} -cleanup {
+    unset env(SIGNOFF_VDD)
+} -result {1 {} 1}
+
+finish

@@ -1,0 +1,63 @@
+# Empis
+
+Empis sizes bootstrapped sampling networks on SKY130 at reduced supply. At 0.7 V a sampling switch
+is a large-signal device whose overdrive, body effect and on-resistance all move with the input, so
+Empis treats it as one: it tabulates the kit's devices with ngspice, sizes the network from those
+tables, writes the xschem netlist and the Magic layout from the same sized values, and hands the
+result to the sign-off command.
+
+The first block is the differential input sampler of a 0.7 V switched-capacitor delta-sigma front
+end (4 MHz clock, 20 kHz band, OSR 100), the input of the second-order single-loop
+input-feedforward loop of the thesis, Section 4.2 (Figure 4.1). Each half has an nfet_01v8_lvt
+main switch in an isolated p-well whose body follows the input during track, a bootstrap capacitor
+that is recharged to VDD in hold and placed between gate and input in track (the thesis,
+Section 3.2.2, Figure 3.3), a bottom-plate switch driven from a small clock doubler, and four unit
+MIM capacitors of Cs in a common-centroid array. The sampling order (bottom-plate switch, then main
+switch, then Cb recharge) is built into the block.
+
+## Set-up
+
+On a fresh machine these two commands do all the set-up and the work:
+
+    make          # sizes, netlists, layout, GDS and LEF of the default design point, then signoff run
+    make test     # the project's own tests, then signoff run on what was just built
+
+`make` runs the flow for `designs/sampler_0v7` and ends with `signoff run signoff/sampler.toml`.
+`make test` runs `tclsh tests/all.tcl` (its last line counts `N passed, N failed`) and then the same
+sign-off. CI runs `bash .ci/run`, which installs what is missing, calls `make test` and prints the
+open items of `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, every specification row at every corner, the faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. |
+| ngspice | every simulation (one thread a run) |
+| xschem | schematics, symbols and testbenches, netlisted in batch mode |
+| Magic | the layout generator and the GDS and LEF writers |
+| netgen, KLayout | LVS and DRC, called by `signoff` |
+| tclsh 8.6 with tcllib | the post-processors and the test suite |
+
+The kit is sky130A under `$PDK_ROOT`. xschem needs `$HOME/.xschem` to exist, which the Makefile
+creates.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `designs/sampler_0v7/` | the design point and its committed sizes (`sizes.tcl`) |
+| `xschem/` | `bootstrap_switch` and `sampler` schematics and symbols, `xschemrc` |
+| `xschem/tb/` | the testbenches (`thd`, `boost`, `settle`) |
+| `benches/` | Tcl post-processors that the testbenches call |
+| `layout/sampler.tcl` | Magic generator of the sampler layout |
+| `signoff/` | `sampler.toml`, the locked `sampler.limits.toml` and `pending` |
+| `doc/` | first sizing, design review table |
+| `tests/` | `tcltest` suite (`all.tcl`), own inputs in `tests/cases/` |
+
+Everything built goes into `build/`, which is never committed.
+
+## Status
+
+The specification is `signoff/sampler.limits.toml`, a locked copy. Every row, cell, view, fault and
+study that is not yet built or not yet met is listed, with its reason, in `signoff/pending`. No
+release is cut while it holds a row.

@@ -1,0 +1,117 @@
+# First sizing of the 0.7 V sampler
+
+The sizes in `designs/sampler_0v7/sizes.tcl` were calculated by hand from the equations of the
+plan, as corrected by its design review, and then changed where the first transient runs showed
+that the hand calculation left something out. `empis size` will replace both steps. This note keeps
+the numbers, so that a later change in the tables or the equations can be traced.
+
+Every device figure below comes from a one-device ngspice operating point on the kit's models
+(`libs.tech/combined/sky130.lib.spice`). The runs named "prototype" were transient runs of the
+three benches on a netlist written from the same sizes before the xschem schematics existed. The
+runs named `signoff sim` are repeatable from the project with the command given.
+
+## Sampling capacitor
+
+The in-band noise row asks for 20 µVrms differential after dividing the track-mode noise by the
+OSR. For a differential pair of capacitors the sampled noise is 2kT/Cs, so
+
+    Cs >= 2kT / (OSR * (20 uV)^2)
+
+At 85 °C this is 2 × 1.381e-23 × 358.15 / (100 × 4e-10) = 0.247 pF, and Cs must meet it at the low
+capacitor corner. We take four unit MIM capacitors of 6.75 µm × 6.75 µm for each half. The kit's
+cap_mim_m3_1 adds 0.15 µm to each side at nominal (0.055 µm at the low corner) and has 2.0 fF/µm²
+(1.78 fF/µm² low), so
+
+| Corner | Unit | Cs (4 units) | Noise at 85 °C |
+|---|---|---|---|
+| nominal | 95.2 fF | 381 fF | 15.6 µVrms |
+| cap low | 82.4 fF | 330 fF | 17.3 µVrms |
+
+The switch adds no noise of its own in the sampled band (its noise is filtered by the same RC), so
+the margin is about 13 % at the worst corner. The noise bench is not built yet, so this figure has
+not been simulated.
+
+## Main switch width
+
+The track phase is 115 ns long. In the first prototype runs at fs and −40 °C the boosted gate
+reached its final value about 15 ns after PH1 rose, so we budget 100 ns of settling. The settle
+row asks for 0.01 % of the step, and we keep a factor of two in hand, so
+
+    exp(-100 ns / tau) <= 5e-5,  tau <= 10.1 ns,  R <= 10.1 ns / 330 fF = 30.6 kOhm
+
+with Cs at the low corner. The operating points at fs and −40 °C give, per micron of width:
+
+| Device | Bias | Ron × W |
+|---|---|---|
+| main switch, body following the source | VGS 0.595 V, Vin 0.6 V or 0.1 V | 142 kΩ·µm |
+| main switch, body on VSS | VGS 0.595 V, Vin 0.6 V | 2.2 MΩ·µm |
+| bottom-plate switch, body on VSS | VGS 0.91 V (GB 1.26 V, VCM 0.35 V) | 5.2 kΩ·µm |
+
+With a 3 µm bottom-plate switch (1.7 kΩ) the main switch needs at least 4.9 µm. The body on VSS
+would need 77 µm, which is why the body follows the source (DR-1). Note that with the body
+following, Ron does not change with the input at all, which is what keeps the THD low.
+
+We draw the main switch at 10 µm in five fingers, twice the settling minimum, because the first
+runs showed a second mechanism. When the bottom-plate switch opens, its channel charge splits
+between VCM and the bottom plate, and the split depends on the impedance behind the plate, which is
+Cs in series with the main switch. If the boosted VGS of the present period differs from the last
+one, the pedestal differs too, and the settle bench sees it as an error. A lower Ron makes the
+split less sensitive. In the prototype runs at sf and −40 °C (high capacitance) the settle error was
+0.0101 % with 8 µm and a 12 µm clamp, and 0.0074 % with 10 µm and a 16 µm clamp.
+
+## Bootstrap capacitor
+
+Charge conservation on the boosted node gives (DR-1)
+
+    VGS = (Cb * VDD - Cpg * Vin) / (Cb + Cp)
+
+where Cp is all capacitance on the gate and top-plate node and Cpg the part of it that returns to a
+fixed node. The target is 0.85·VDD = 0.595 V at the top of the input range (0.6 V) with Cb at the low
+capacitor corner (DR-3). Estimating the capacitances from the device sizes (gate oxide 8.4 fF/µm²):
+
+| Part | Cp | Cpg |
+|---|---|---|
+| main switch gate, 10 × 0.35 µm | 29 fF | |
+| plate switch and track body switch gates | 4 fF | |
+| NOR input, discharge and connect drains, helper source | 6 fF | 6 fF |
+| hold clamp, gate-to-VDD overlap | 3 fF | 3 fF |
+| total | 42 fF | 9 fF |
+
+so Cb >= (0.595 × 42 fF + 0.6 × 9 fF) / (0.7 − 0.595) = 290 fF at the low corner, which is 3.5
+units of 82.4 fF. The hand result is four units.
+
+The prototype runs with four units gave a least VGS of 0.586 V at sf and −40 °C. The formula
+assumes that Cb is back at VDD at the start of every track phase, and at that corner it was not.
+The hold clamp is a PMOS with VSG = VDD, and at sf and −40 °C its threshold (L = 1 µm) is 0.68 V,
+so it left Cb 43 mV short after a full hold phase. We doubled Cb to eight units and widened the
+clamp to 16 µm, after which the least VGS was above 0.61 V at every corner in the prototype runs.
+
+## Terminal voltages
+
+The largest node voltage is the boosted gate, Vin + VGS. With the input driven rail to rail it
+stays under VDD + VGS = 1.35 V. The doubled clock GB stays under 2·VDD = 1.4 V. No device terminal
+pair can see more than 1.4 V, against the 1.8 V row. The stress bench that measures this is not
+built yet.
+
+## PMOS lengths
+
+Every PMOS with a terminal on a boosted node has L = 1 µm (DR-6): the connect switch and the hold
+clamp (drain or source on CBT) and the doubler's clamp and pull-up (on CDT). The off-leakage table
+of the sweep step will check the choice.
+
+## Clock chain and doubler
+
+These were sized by the prototype runs of the boost bench, not by hand. The binding figure was the
+phase_order row. The end of track is a race between the fast corner, where the main switch must
+still open at least 1 ns after the bottom-plate switch, and the slow cold corners, where it must be
+off 1 ns before PH2 reaches VDD/2 at the pin, 10 ns after PH1 fell. One inverter from GB to the
+discharge gate gave 0.9 ns at ff and 85 °C. Two more small inverters (INV5, INV6) gave about 2 ns
+there and 5 ns at ss and −40 °C. The lower discharge NMOS gets its own inverter from PH1 (INV7), so
+that INV1 drives only the doubler.
+
+The doubler capacitor is four units. With one unit, the load on GB (about 45 fF) held the doubled
+clock to 0.96 V at fs and −40 °C, where the bottom-plate switch has a threshold of about 0.7 V with
+its source at VCM, and the switch barely conducted. With four units GB reaches about 1.26 V.
+
+The PMOS of the logic dominate the supply current at fs and 85 °C, because an L = 0.35 µm
+pfet_01v8_lvt there leaks 0.42 µA/µm with VSG = 0, against 0.013 µA/µm at L = 1 µm.
