@@ -31,10 +31,11 @@ the row says so, and the step is on the pending list (``signoff/pending``).
        so the main switch could open before the bottom-plate switch and a late recharge could drain
        Cb while it is still across the gate.
      - serious
-     - The delayed phase PH1DB is taken from the bottom-plate gate GB through three inverters, and
-       the lower discharge transistor is released early by its own inverter (P1B2). The recharge gate
-       RCH is NOR(PH2B, G), so it waits for PH2 and for the boosted gate to be low. The phase_order
-       row holds every step to 1 ns.
+     - The delayed phase PH1DB is taken from the bottom-plate gate GB by an inverter, so the gate
+       discharge cannot start before the bottom-plate switch is off, and the lower discharge
+       transistor is released early by its own inverter (P1B2). The recharge gate RCH is
+       NOR(PH2B, G), so it waits for PH2 and for the boosted gate to be low. The phase_order row
+       holds every step to 1 ns.
      - boost bench (``boost.order_ns``) at every corner
    * - DR-3
      - The lock paired the slow cold corner with high capacitance, the best case for settling.

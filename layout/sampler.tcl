@@ -425,9 +425,7 @@ proc half_devices {h} {
 proc center_n {} {
     list \
         [list n [size bottom_w] 0.35 auto BP GB VCM 0] \
-        [list n [size inv5_n_w] 0.35 auto D1 GB VSS 0] \
-        [list n [size inv6_n_w] 0.35 auto D2 D1 VSS 0] \
-        [list n [size inv4_n_w] 0.35 auto PH1DB D2 VSS 0] \
+        [list n [size inv4_n_w] 0.35 auto PH1DB GB VSS 0] \
         [list n [size inv3_n_w] 0.35 auto PH2B PH2 VSS 0] \
         [list n [size nand_n_w] 0.35 auto TGC PH1 NX 0] \
         [list n [size nand_n_w] 0.35 auto NX CDB VSS 0] \
@@ -440,9 +438,7 @@ proc center_n {} {
 
 proc center_p {} {
     list \
-        [list p [size inv5_p_w] 0.35 auto D1 GB VDD 0] \
-        [list p [size inv6_p_w] 0.35 auto D2 D1 VDD 0] \
-        [list p [size inv4_p_w] 0.35 auto PH1DB D2 VDD 0] \
+        [list p [size inv4_p_w] 0.35 auto PH1DB GB VDD 0] \
         [list p [size inv3_p_w] 0.35 auto PH2B PH2 VDD 0] \
         [list p [size nand_p_w] 0.35 auto TGC PH1 VDD 0] \
         [list p [size nand_p_w] 0.35 auto TGC CDB VDD 0] \

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Differential bootstrapped sampler} -560 -760 0 0 0.6 0.6 {}
 T {phase inverters} -40 -720 0 0 0.4 0.4 {}
-T {PH1DB delay chain} -40 -120 0 0 0.4 0.4 {}
+T {delayed phase PH1DB} -40 -120 0 0 0.4 0.4 {}
 T {TGC NAND2} 1560 -720 0 0 0.4 0.4 {}
 T {clock doubler} -40 480 0 0 0.4 0.4 {}
 T {bottom-plate switches} 1560 480 0 0 0.4 0.4 {}
@@ -59,28 +59,12 @@ N 2020 -390 2020 -360 {lab=NAND_MID}
 N 1940 -330 1980 -330 {lab=CDB}
 N 2020 -300 2020 -270 {lab=VSS}
 N 2020 -330 2120 -330 {lab=VSS}
-N 20 30 20 60 {lab=D1}
-N -60 0 -20 0 {lab=GB}
-N 20 -60 20 -30 {lab=VDD}
-N 20 0 120 0 {lab=VDD}
-N 20 210 20 240 {lab=D1}
-N -60 270 -20 270 {lab=GB}
-N 20 300 20 330 {lab=VSS}
-N 20 270 120 270 {lab=VSS}
-N 420 30 420 60 {lab=D2}
-N 340 0 380 0 {lab=D1}
-N 420 -60 420 -30 {lab=VDD}
-N 420 0 520 0 {lab=VDD}
-N 420 210 420 240 {lab=D2}
-N 340 270 380 270 {lab=D1}
-N 420 300 420 330 {lab=VSS}
-N 420 270 520 270 {lab=VSS}
 N 820 30 820 60 {lab=PH1DB}
-N 740 0 780 0 {lab=D2}
+N 740 0 780 0 {lab=GB}
 N 820 -60 820 -30 {lab=VDD}
 N 820 0 920 0 {lab=VDD}
 N 820 210 820 240 {lab=PH1DB}
-N 740 270 780 270 {lab=D2}
+N 740 270 780 270 {lab=GB}
 N 820 300 820 330 {lab=VSS}
 N 820 270 920 270 {lab=VSS}
 N 0 540 0 570 {lab=CDT}
@@ -206,34 +190,14 @@ C {lab_pin.sym} 2020 -390 0 1 {name=l56 sig_type=std_logic lab=NAND_MID}
 C {lab_pin.sym} 1940 -330 0 0 {name=l57 sig_type=std_logic lab=CDB}
 C {lab_pin.sym} 2020 -270 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -330 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=INV5_P W="tcleval($::size(inv5_p_w))" L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 60 0 1 {name=l112 sig_type=std_logic lab=D1}
-C {lab_pin.sym} -60 0 0 0 {name=l113 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 20 -60 0 1 {name=l114 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 120 0 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 270 0 0 {name=INV5_N W="tcleval($::size(inv5_n_w))" L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 210 0 1 {name=l116 sig_type=std_logic lab=D1}
-C {lab_pin.sym} -60 270 0 0 {name=l117 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 20 330 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 270 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=INV6_P W="tcleval($::size(inv6_p_w))" L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 60 0 1 {name=l120 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 340 0 0 0 {name=l121 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 420 -60 0 1 {name=l122 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 0 0 1 {name=l123 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 270 0 0 {name=INV6_N W="tcleval($::size(inv6_n_w))" L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 210 0 1 {name=l124 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 340 270 0 0 {name=l125 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 420 330 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 270 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=INV4_P W="tcleval($::size(inv4_p_w))" L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 60 0 1 {name=l128 sig_type=std_logic lab=PH1DB}
-C {lab_pin.sym} 740 0 0 0 {name=l129 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 740 0 0 0 {name=l129 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 820 -60 0 1 {name=l130 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 270 0 0 {name=INV4_N W="tcleval($::size(inv4_n_w))" L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 210 0 1 {name=l132 sig_type=std_logic lab=PH1DB}
-C {lab_pin.sym} 740 270 0 0 {name=l133 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 740 270 0 0 {name=l133 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 820 330 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 270 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CD W="tcleval($::size(unit_w))" L="tcleval($::size(unit_w))" MF="tcleval($::size(cd_units))" model=cap_mim_m3_1 spiceprefix=X}

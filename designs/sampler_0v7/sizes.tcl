@@ -2,8 +2,8 @@
 array set ::size {
     unit_w 6.75
     cs_units 4
-    cb_units 8
-    cd_units 4
+    cb_units 12
+    cd_units 6
     main_w 10
     main_l 0.35
     main_fingers 5
@@ -12,30 +12,26 @@ array set ::size {
     connect_w 4
     connect_l 1
     helper_w 2
-    discharge_w 8
+    discharge_w 5
     clamp_w 16
     clamp_l 1
-    recharge_w 1
+    recharge_w 3
     nor_n_w 0.42
-    nor_p_w 0.42
+    nor_p_w 1.5
     bottom_w 3
     doubler_clamp_w 2
     doubler_up_w 2
-    doubler_down_w 4
-    inv1_n_w 2
-    inv1_p_w 6
-    inv2_n_w 1
-    inv2_p_w 2
+    doubler_down_w 8
+    inv1_n_w 3
+    inv1_p_w 8
+    inv2_n_w 3
+    inv2_p_w 3
     inv3_n_w 0.42
     inv3_p_w 0.84
-    inv5_n_w 1
-    inv5_p_w 2
-    inv6_n_w 1
-    inv6_p_w 2
     inv7_n_w 2
     inv7_p_w 4
     inv4_n_w 2
     inv4_p_w 6
-    nand_n_w 1
-    nand_p_w 1
+    nand_n_w 3
+    nand_p_w 3
 }

@@ -154,7 +154,7 @@ C {gnd.sym} 1840 780 0 0 {name=l57 lab=0}
 C {vsource.sym} 1120 0 0 0 {name=vrst value="pulse(0 1 119n 0.5n 0.5n 1.5n \{tper\})" savecurrent=false}
 C {lab_pin.sym} 1120 -60 0 1 {name=l58 sig_type=std_logic lab=rst}
 C {gnd.sym} 1120 60 0 0 {name=l59 lab=0}
-C {vsource.sym} 1420 0 0 0 {name=vxfer value="pulse(0 1 126n 0.5n 0.5n 111.5n \{tper\})" savecurrent=false}
+C {vsource.sym} 1420 0 0 0 {name=vxfer value="pulse(0 1 127n 0.5n 0.5n 110.5n \{tper\})" savecurrent=false}
 C {lab_pin.sym} 1420 -60 0 1 {name=l60 sig_type=std_logic lab=xfer}
 C {gnd.sym} 1420 60 0 0 {name=l61 lab=0}
 C {vsource.sym} 1780 0 0 0 {name=vinp value="pwl(0 0.1 4u 0.1 20u 0.6)" savecurrent=false}

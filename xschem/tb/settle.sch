@@ -157,12 +157,12 @@ C {vsource.sym} 1120 0 0 0 {name=vrst value="pulse(0 1 119n 0.5n 0.5n 1.5n \{tpe
 C {lab_pin.sym} 1120 -60 0 1 {name=l58 sig_type=std_logic lab=rst}
 C {gnd.sym} 1120 60 0 0 {name=l59 lab=0}
 C {vsource.sym} 1420 0 0 0 {name=vxfer value="pwl(0 0
-+ 1876n 0 1876.5n 1 1988n 1 1988.5n 0
-+ 2126n 0 2126.5n 1 2238n 1 2238.5n 0
-+ 4126n 0 4126.5n 1 4238n 1 4238.5n 0
-+ 5876n 0 5876.5n 1 5988n 1 5988.5n 0
-+ 6126n 0 6126.5n 1 6238n 1 6238.5n 0
-+ 8126n 0 8126.5n 1 8238n 1 8238.5n 0)" savecurrent=false}
++ 1877n 0 1877.5n 1 1988n 1 1988.5n 0
++ 2127n 0 2127.5n 1 2238n 1 2238.5n 0
++ 4127n 0 4127.5n 1 4238n 1 4238.5n 0
++ 5877n 0 5877.5n 1 5988n 1 5988.5n 0
++ 6127n 0 6127.5n 1 6238n 1 6238.5n 0
++ 8127n 0 8127.5n 1 8238n 1 8238.5n 0)" savecurrent=false}
 C {lab_pin.sym} 1420 -60 0 1 {name=l60 sig_type=std_logic lab=xfer}
 C {gnd.sym} 1420 60 0 0 {name=l61 lab=0}
 C {vsource.sym} 1780 0 0 0 {name=vinp value="pwl(0 \{vdd/2\} 1930n \{vdd/2\}

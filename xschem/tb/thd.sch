@@ -154,7 +154,7 @@ C {gnd.sym} 1840 780 0 0 {name=l57 lab=0}
 C {vsource.sym} 1120 0 0 0 {name=vrst value="pulse(0 1 119n 0.5n 0.5n 1.5n \{tper\})" savecurrent=false}
 C {lab_pin.sym} 1120 -60 0 1 {name=l58 sig_type=std_logic lab=rst}
 C {gnd.sym} 1120 60 0 0 {name=l59 lab=0}
-C {vsource.sym} 1420 0 0 0 {name=vxfer value="pulse(0 1 126n 0.5n 0.5n 111.5n \{tper\})" savecurrent=false}
+C {vsource.sym} 1420 0 0 0 {name=vxfer value="pulse(0 1 127n 0.5n 0.5n 110.5n \{tper\})" savecurrent=false}
 C {lab_pin.sym} 1420 -60 0 1 {name=l60 sig_type=std_logic lab=xfer}
 C {gnd.sym} 1420 60 0 0 {name=l61 lab=0}
 C {vsource.sym} 1780 0 0 0 {name=vinp value="sin(\{vdd/2\} \{amp\} \{fin\})" savecurrent=false}
@@ -169,7 +169,7 @@ C {code_shown.sym} 900 1080 0 0 {name=control only_toplevel=true value=".model r
 .control
 set num_threads=1
 option method=gear rshunt=1e12
-let points = 500
+let points = 125
 let tmax = 250e-9/points
 tran 250n 260u 0 $&tmax
 let sample = v(qp) - v(qn)

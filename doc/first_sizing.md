@@ -101,17 +101,89 @@ of the sweep step will check the choice.
 
 ## Clock chain and doubler
 
-These were sized by the prototype runs of the boost bench, not by hand. The binding figure was the
+These were sized by transient runs of the boost bench, not by hand. The binding figure is the
 phase_order row. The end of track is a race between the fast corner, where the main switch must
 still open at least 1 ns after the bottom-plate switch, and the slow cold corners, where it must be
-off 1 ns before PH2 reaches VDD/2 at the pin, 10 ns after PH1 fell. One inverter from GB to the
-discharge gate gave 0.9 ns at ff and 85 °C. Two more small inverters (INV5, INV6) gave about 2 ns
-there and 5 ns at ss and −40 °C. The lower discharge NMOS gets its own inverter from PH1 (INV7), so
-that INV1 drives only the doubler.
+off 1 ns before PH2 reaches VDD/2 at the pin, 10 ns after PH1 fell. Every rising edge on that path
+is driven by a PMOS, and at sf or ss and −40 °C an L = 0.35 µm pfet_01v8_lvt gives only 1.4 µA/µm
+to 2.6 µA/µm at VSG = 0.7 V.
 
-The doubler capacitor is four units. With one unit, the load on GB (about 45 fF) held the doubled
-clock to 0.96 V at fs and −40 °C, where the bottom-plate switch has a threshold of about 0.7 V with
-its source at VCM, and the switch barely conducted. With four units GB reaches about 1.26 V.
+The schematic runs first suggested two extra inverters between GB and INV4 to keep 1 ns at ff and
+85 °C. On the extracted layout they made the chain 8.8 ns long at ss and −40 °C, and the main switch
+opened 2.9 ns after PH2, so they were taken out again. With INV4 driven from GB directly, the
+extracted margin is 1.5 ns at ff_hot and 1.1 ns at ss_cold.
 
-The PMOS of the logic dominate the supply current at fs and 85 °C, because an L = 0.35 µm
-pfet_01v8_lvt there leaks 0.42 µA/µm with VSG = 0, against 0.013 µA/µm at L = 1 µm.
+The lower discharge NMOS gets its own inverter from PH1 (INV7), so that INV1 drives only the
+doubler and INV2. The NAND that drives the connect switches' gate (TGC) is 3 µm on both sides,
+because with 1 µm it took 10 ns to lift TGC at ss and −40 °C, and the connect switch then fought
+the discharge transistors and held the gate up until well after PH2.
+
+The doubler capacitor is six units. With one unit, the load on GB held the doubled clock to 0.96 V
+at fs and −40 °C, where the bottom-plate switch has a threshold of about 0.7 V with its source at
+VCM, and the switch barely conducted. INV2, which drives the doubler's bottom plate, is 3 µm on
+both sides for the same reason.
+
+## What the extracted layout changed
+
+The first hand sizes were tuned on the schematic netlist, which carries no junction or wiring
+capacitance. Every figure in this section comes from `signoff sim signoff/sampler.toml boost` (or
+`settle`) on the extracted layout of the size set named beside it. The extracted layout adds about 16 fF from each boosted gate and 17 fF from each Cb top
+plate to fixed nodes, and 40 fF between the Cb plates. On the first extracted run the least boosted
+VGS fell from 0.62 V to 0.42 V and the phase order failed by 4.4 ns at fs and −40 °C. The changes that
+brought both rows back were:
+
+| Size | Schematic tuning | After extraction |
+|---|---|---|
+| Cb units | 8 | 12 |
+| plate switch | 1 µm | 4 µm |
+| helper | 1 µm | 2 µm |
+| discharge transistors | 3 µm | 5 µm |
+| INV1 (n/p) | 2/6 µm | 3/8 µm |
+| INV4 (n/p) | 1/3 µm | 2/6 µm |
+| INV7 (n/p) | 1/2 µm | 2/4 µm |
+| NAND (n/p) | 1/1 µm | 3/3 µm |
+| doubler pull-down, units | 4 µm, 4 | 8 µm, 6 |
+| NOR PMOS | 0.42 µm | 1.5 µm |
+| recharge NMOS | 1 µm | 3 µm |
+
+The wider PMOS are what costs the boost_current row at fs and 85 °C, where an L = 0.35 µm
+pfet_01v8_lvt leaks 0.42 µA/µm with VSG = 0 (0.095 µA/µm at L = 0.5 µm, 0.013 µA/µm at
+L = 1 µm). About 24 µm of driver PMOS is off during track, so leakage alone is close to the 5 µA row
+there. Longer PMOS don't help at the same speed, because at sf and −40 °C their drive falls almost as
+fast as their leakage. Two series PMOS of twice the width halve the leakage at fs and 85 °C but also
+lose 20 % of drive at sf and −40 °C. This row stays open with its figure in `signoff/pending`.
+
+The last two lines of the table were found on the sf_cold settling, which read 0.0152 % with the
+other sizes of the table. At sf and −40 °C the NOR that releases the recharge rose through two
+0.42 µm PMOS in series and took about 45 ns, so the bottom plate of Cb floated for much of the hold
+phase and Cb was not back at VDD when track began. With a 1.5 µm NOR the settle error fell to
+0.0114 % and the least boosted VGS at sf_cold rose from 0.571 V to 0.597 V, and the wider recharge
+NMOS brought the settle error to 0.0097 %. A wider hold clamp did not help: 20 µm gave 0.023 % at ss
+and −40 °C against 0.0080 % with 16 µm (both with ten Cb units), because its gate adds to the
+boosted node.
+
+## Step limit of the thd bench
+
+The thd bench covers 1040 clock periods, so it dominates the run time of the sign-off. Each bench
+sets its step limit as a count of points per clock period. For the thd bench we took the coarsest
+count whose THD stays within 0.5 dB of a 0.25 ns reference at fs_cold, on the extracted layout
+(with ten Cb units, the set before the last one), reltol = 1e-4:
+
+| Points per period | Step limit | THD | Difference | Time of the run |
+|---|---|---|---|---|
+| 1000 | 0.25 ns | −89.64 dBc | reference | 784 s |
+| 500 | 0.5 ns | −89.63 dBc | 0.00 dB | 528 s |
+| 250 | 1 ns | −89.21 dBc | 0.42 dB | 422 s |
+| 125 | 2 ns | −89.78 dBc | 0.14 dB | 371 s |
+
+The bench uses 125 points per period. The time saved is smaller than the step ratio, because most
+time points fall on the switching edges of each period and not on the step limit. With
+reltol = 1e-3 the same layout read −85.6 dBc at 1 ns, 3.6 dB off, so the tolerance stays at 1e-4.
+The times were measured with the other runs of this study sharing the machine. The time of every
+bench run in CI is printed by `.ci/run` from the sign-off logs.
+
+Before these runs the thd deck stopped at a few periods with "Timestep too small" (a step of
+6e-22 s) at the start of the readout. The transfer then began at 126 ns into the period, where PH2's
+rising edge also ends. We take the cause to be two breakpoints from different sources that land a
+rounding error apart. With the transfer moved to 127 ns, clear of every clock edge, the runs above
+complete.
