@@ -69,7 +69,13 @@ wrdata::main {
         foreach half {p n} {
             set vgs_end [wrdata::value_at $time $vgs($half) $probe]
             set vgs_min [expr {min($vgs_min, $vgs_end)}]
-            set main_off [edge "$half main switch off" $time $vgs($half) $threshold fall $ph1_fall $finish $k]
+            # A switch that is already below the threshold at the PH1 edge is taken as off there,
+            # which can only make its margins smaller than the true ones.
+            if {[wrdata::value_at $time $vgs($half) $ph1_fall] < $threshold} {
+                set main_off $ph1_fall
+            } else {
+                set main_off [edge "$half main switch off" $time $vgs($half) $threshold fall $ph1_fall $finish $k]
+            }
             set recharge_on [edge "$half recharge on" $time $recharge($half) $threshold rise $ph1_fall $finish $k]
             lappend margins \
                 bottom_main $half [expr {$main_off - $bottom_off}] \

@@ -122,9 +122,14 @@ test boost-6.6 {time going back fails} -body {
     refused [run_bench boost.tcl $path] {time goes back at row 100}
 } -result {1 {} 1}
 
-test boost-6.7 {a main switch that never turns off fails} -body {
-    refused [run_bench boost.tcl [boost_record stuck.dat {} {40 {vgs_n 0.35}}]] {n main switch off not found in period 40}
+test boost-6.7 {a main switch that stays on to the end of the period fails} -body {
+    refused [run_bench boost.tcl [boost_record stuck.dat {} {40 {main_off_n 262.0}}]] {n main switch off not found in period 40}
 } -result {1 {} 1}
+
+test boost-4.5 {a main switch already off at the PH1 edge reads as off there} -body {
+    set result [run_bench boost.tcl [boost_record weak.dat {} {40 {vgs_n 0.35}}]]
+    list [order $result] [figure $result vgs_min_v]
+} -result {{-1.500 bottom_main n 40} 0.35}
 
 test boost-6.8 {a SIGNOFF_VDD that is not a number fails} -setup {
     set env(SIGNOFF_VDD) 0.7V

@@ -187,3 +187,28 @@ Before these runs the thd deck stopped at a few periods with "Timestep too small
 rising edge also ends. We take the cause to be two breakpoints from different sources that land a
 rounding error apart. With the transfer moved to 127 ns, clear of every clock edge, the runs above
 complete.
+
+## Settle bench
+
+The plan's settle bench compared the first sample after a step with one taken eight periods later.
+Because the readout empties Cs in every PH2, both samples start from an empty capacitor and carry the
+same settling error, so their difference is close to zero for any switch. We checked this with two
+prototype runs at tt of a deliberately slow sampler (main switch 0.5 µm in one finger, the other
+sizes as in the schematic tuning): with a transfer in every period the bench read 0.0000 % for both
+steps, and with the withheld transfers it read 0.0027 %.
+
+The bench now withholds the transfer in the seven periods before each reference sample, so that Cs
+keeps settling over eight track phases and the reference is fully settled. The first sample after
+each step still starts from an empty Cs, as it does in the integrator.
+
+| Row of settle.dat | Sample |
+|---|---|
+| 8 | settled, zero input |
+| 9 | first after the +0.5 V step (0.6 V on the positive side) |
+| 17 | settled, +0.5 V |
+| 24 | settled, zero input |
+| 25 | first after the −0.5 V step (0.1 V on the positive side) |
+| 33 | settled, −0.5 V |
+
+The error of each step is the difference between its first and its settled sample over the measured
+step, and the bench reports the worse of the two.
