@@ -169,7 +169,7 @@ C {code_shown.sym} 900 1080 0 0 {name=control only_toplevel=true value=".model r
 .control
 set num_threads=1
 option method=gear rshunt=1e12
-let points = 125
+let points = 31
 let tmax = 250e-9/points
 tran 250n 260u 0 $&tmax
 let sample = v(qp) - v(qn)

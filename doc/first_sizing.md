@@ -165,22 +165,31 @@ boosted node.
 ## Step limit of the thd bench
 
 The thd bench covers 1040 clock periods, so it dominates the run time of the sign-off. Each bench
-sets its step limit as a count of points per clock period. For the thd bench we took the coarsest
-count whose THD stays within 0.5 dB of a 0.25 ns reference at fs_cold, on the extracted layout
-(with ten Cb units, the set before the last one), reltol = 1e-4:
+sets its step limit as a count of points per clock period. For the thd bench we compared counts
+against a 0.25 ns reference at fs_cold on the extracted layout of the committed sizes, with
+reltol = 1e-4, one ngspice run at a time on an otherwise idle machine:
 
-| Points per period | Step limit | THD | Difference | Time of the run |
-|---|---|---|---|---|
-| 1000 | 0.25 ns | −89.64 dBc | reference | 784 s |
-| 500 | 0.5 ns | −89.63 dBc | 0.00 dB | 528 s |
-| 250 | 1 ns | −89.21 dBc | 0.42 dB | 422 s |
-| 125 | 2 ns | −89.78 dBc | 0.14 dB | 371 s |
+| Method | Points per period | Step limit | THD | From the reference | Run time |
+|---|---|---|---|---|---|
+| gear | 1000 | 0.25 ns | −88.00 dBc | reference | 547 s |
+| gear | 125 | 2 ns | −88.01 dBc | 0.01 dB | 247 s |
+| gear | 62 | 4 ns | −87.97 dBc | 0.03 dB | 221 s |
+| gear | 31 | 8 ns | −88.03 dBc | 0.03 dB | 207 s |
+| gear | 16 | 15.6 ns | −88.34 dBc | 0.34 dB | 205 s |
+| trap | 1000 | 0.25 ns | −88.73 dBc | reference | 528 s |
+| trap | 250 | 1 ns | −89.11 dBc | 0.38 dB | 239 s |
+| trap | 125 | 2 ns | −88.55 dBc | 0.18 dB | 201 s |
 
-The bench uses 125 points per period. The time saved is smaller than the step ratio, because most
-time points fall on the switching edges of each period and not on the step limit. With
-reltol = 1e-3 the same layout read −85.6 dBc at 1 ns, 3.6 dB off, so the tolerance stays at 1e-4.
-The times were measured with the other runs of this study sharing the machine. The time of every
-bench run in CI is printed by `.ci/run` from the sign-off logs.
+The bench uses gear with 31 points per period. Below about 60 points the time no longer falls,
+because nearly every time point then sits on a switching edge rather than on the step limit. Sixteen
+points also stays inside 0.5 dB, but it saves 1 % of the run and uses most of the 0.5 dB, so we
+stopped at 31. The two methods differ by 0.7 dB at the reference step, which is small against the
+thd row. With reltol = 1e-3 an earlier layout read 3.6 dB off its reltol = 1e-4 value, so the
+tolerance stays at 1e-4.
+
+An earlier study on the layout with ten Cb units gave the same picture (gear, −89.64 dBc at 0.25 ns
+and −89.78 dBc at 2 ns). The time of every bench run in CI is printed by `.ci/run` from the
+sign-off logs.
 
 Before these runs the thd deck stopped at a few periods with "Timestep too small" (a step of
 6e-22 s) at the start of the readout. The transfer then began at 126 ns into the period, where PH2's
