@@ -167,7 +167,7 @@ boosted node.
 The thd bench covers 1040 clock periods, so it dominates the run time of the sign-off. Each bench
 sets its step limit as a count of points per clock period. For the thd bench we compared counts
 against a 0.25 ns reference at fs_cold on the extracted layout of the committed sizes, with
-reltol = 1e-4, one ngspice run at a time on an otherwise idle machine:
+reltol = 1e-4, with up to four of these runs sharing an 8-core machine:
 
 | Method | Points per period | Step limit | THD | From the reference | Run time |
 |---|---|---|---|---|---|
