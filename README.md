@@ -36,7 +36,7 @@ open items of `signoff/pending`.
 | xschem | schematics, symbols and testbenches, netlisted in batch mode |
 | Magic | the layout generator and the GDS and LEF writers |
 | netgen, KLayout | LVS and DRC, called by `signoff` |
-| tclsh 8.6 with tcllib | the post-processors and the test suite |
+| tclsh 8.6 with tcltest | the post-processors and the test suite |
 
 The kit is sky130A under `$PDK_ROOT`. xschem needs `$HOME/.xschem` to exist, which the Makefile
 creates.
