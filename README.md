@@ -45,7 +45,7 @@ creates.
 
 | Path | Contents |
 |---|---|
-| `designs/sampler_0v7/` | the design point and its committed sizes (`sizes.tcl`) |
+| `designs/sampler_0v7/` | the design point (`design.tcl`) and its committed sizes (`sizes.tcl`) |
 | `xschem/` | `bootstrap_switch` and `sampler` schematics and symbols, `xschemrc` |
 | `xschem/tb/` | the testbenches (`thd`, `boost`, `settle`) |
 | `benches/` | Tcl post-processors that the testbenches call |

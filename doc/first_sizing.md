@@ -1,6 +1,8 @@
 # First sizing of the 0.7 V sampler
 
-The sizes in `designs/sampler_0v7/sizes.tcl` were calculated by hand from the equations of the
+The design point is `designs/sampler_0v7/design.tcl` (supply, clock, band, OSR, input range and
+phases), and a test holds the clock sources of every testbench to it. The sizes in
+`designs/sampler_0v7/sizes.tcl` were calculated by hand from the equations of the
 plan, as corrected by its design review, and then changed where the first transient runs showed
 that the hand calculation left something out. `empis size` will replace both steps. This note keeps
 the numbers, so that a later change in the tables or the equations can be traced.
