@@ -5,14 +5,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root designs sampler_0v7 design.tcl]
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# delay and width in ns, and the period parameter, of a pulse source in a deck
+# delay, rise, fall and width in ns of a pulse source in a deck
 proc pulse_of {text source} {
     if {![regexp -line -nocase "^$source\\s+\\S+\\s+\\S+\\s+pulse\\(0 \\{vdd\\} (\\S+) (\\S+) (\\S+) (\\S+) \\{tper\\}\\)" \
             $text -> delay rise fall width]} {
@@ -66,7 +59,7 @@ test design-1 {the OSR is the clock over twice the band} -body {
 
 foreach bench {thd boost settle} {
     test design-bench-$bench "the $bench deck clocks at the design point" -body {
-        same [phases_of [read_text [file join $root build benches $bench.spice]]] [phases_expected]
+        same [phases_of [viewFile [file join $root build benches $bench.spice]]] [phases_expected]
     } -result ok
 }
 

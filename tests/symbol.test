@@ -4,17 +4,10 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # pins of an xschem symbol, in the order that xschem netlists them
 proc symbol_pins {path} {
     set pins {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [viewFile $path] \n] {
         if {[regexp {^B 5 .*\{name=(\S+) dir=} $line -> name]} {
             lappend pins $name
         }
@@ -26,7 +19,7 @@ proc symbol_pins {path} {
 }
 
 proc subckt_ports {path cell} {
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [viewFile $path] \n] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
             return [string trim $ports]
         }
@@ -36,7 +29,7 @@ proc subckt_ports {path cell} {
 
 # nodes of the device-under-test line of a bench deck
 proc dut_nodes {path cell} {
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [viewFile $path] \n] {
         if {[regexp -nocase "^(x\\S+)\\s+(.*)\\s+$cell\\s*$" $line -> name nodes]} {
             return $nodes
         }
@@ -59,7 +52,7 @@ test symbol-1 {symbol pins match the schematic netlist} -body {
 } -result ok
 
 test symbol-2 {symbol pins match the ports given to sign-off} -body {
-    regexp {ports = "([^"]+)"} [read_text [file join $root signoff sampler.toml]] -> ports
+    regexp {ports = "([^"]+)"} [viewFile [file join $root signoff sampler.toml]] -> ports
     check_order [symbol_pins $symbol] $ports
 } -result ok
 
