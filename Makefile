@@ -8,16 +8,24 @@ LEF      := build/lef/sampler.lef
 BENCHES  := $(patsubst xschem/tb/%.sch,build/benches/%.spice,$(wildcard xschem/tb/*.sch))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x
+TABLES   := build/tables/.done
+EMPIS    := $(wildcard bin/empis lib/empis/*.tcl)
 
-.PHONY: all sizes netlist benches layout signoff test unit clean
+.PHONY: all tables sizes netlist benches layout signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
 
+tables: $(TABLES)
 sizes: $(SIZES)
 netlist: $(NETLIST)
 benches: $(BENCHES)
 layout: $(GDS)
+
+# device tables of every device, length, corner and temperature
+$(TABLES): $(EMPIS)
+	tclsh bin/empis sweep -out build/tables
+	touch $@
 
 $(SIZES): $(DESIGN)/sizes.tcl
 	mkdir -p $(dir $@)
@@ -42,7 +50,7 @@ $(GDS) $(LEF): $(SIZES) layout/sampler.tcl
 signoff: $(NETLIST) $(BENCHES) $(GDS) $(LEF)
 	signoff run signoff/sampler.toml
 
-unit: $(NETLIST) $(BENCHES)
+unit: $(NETLIST) $(BENCHES) $(TABLES)
 	tclsh tests/all.tcl
 
 test: unit signoff

@@ -1,0 +1,161 @@
+# Command line of bin/empis
+
+namespace eval empis::cli {
+    variable usage {usage: empis COMMAND ?OPTIONS?
+
+commands:
+  sweep    tabulate Ron, gate capacitance and off-leakage of the kit's devices
+  help     print this text
+
+empis COMMAND -help prints the options of a command.}
+
+    variable sweep_usage {usage: empis sweep ?-device NAME? ?-l UM? ?-corner C? ?-temp T? ?-jobs N? ?-out DIR? ?-kit KIT?
+
+With no options every table is built into build/tables: nfet_01v8_lvt and
+pfet_01v8_lvt at L of 0.35, 0.5 and 1 um, nfet_03v3_nvt at 0.5 and 0.9 um, each
+at tt, ss, ff, sf and fs and at -40, 27 and 85 C.
+
+  -device NAME   nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt
+  -l UM          channel length in um, inside the device's model range
+  -corner C      tt, ss, ff, sf or fs
+  -temp T        -40, 27 or 85
+  -jobs N        decks run at a time (default: the number of cores)
+  -out DIR       output folder (default: build/tables)
+  -kit KIT       process kit under PDK_ROOT (default: sky130A)}
+}
+
+proc empis::cli::usage_error {message {text ""}} {
+    variable usage
+    if {$text eq ""} {
+        set text $usage
+    }
+    return -code error -errorcode {EMPIS USAGE} "$message\n$text"
+}
+
+proc empis::cli::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# Returns the exit status: 0 done, 1 failed, 2 usage error
+proc empis::cli::main {arguments} {
+    variable usage
+    set failed [catch {dispatch $arguments} message options]
+    if {!$failed} {
+        return 0
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "EMPIS" && [lindex $code 1] eq "USAGE"} {
+        puts stderr "empis: $message"
+        return 2
+    }
+    puts stderr "empis: $message"
+    return 1
+}
+
+proc empis::cli::dispatch {arguments} {
+    variable usage
+    if {[llength $arguments] == 0} {
+        usage_error "no command given"
+    }
+    set arguments [lassign $arguments command]
+    switch -- $command {
+        help - -help - --help {
+            puts $usage
+        }
+        sweep {
+            sweep $arguments
+        }
+        default {
+            usage_error "unknown command '$command' (known: sweep, help)"
+        }
+    }
+}
+
+proc empis::cli::sweep {arguments} {
+    variable sweep_usage
+    set kit sky130A
+    set device ""
+    set length ""
+    set corner ""
+    set temp ""
+    set jobs [cores]
+    set out build/tables
+
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {$option in {-help --help -h}} {
+            puts $sweep_usage
+            return
+        }
+        if {$option ni {-device -l -corner -temp -jobs -out -kit}} {
+            usage_error "sweep: unknown option '$option' (known: -device, -l, -corner, -temp, -jobs, -out, -kit, -help)" $sweep_usage
+        }
+        if {[llength $arguments] == 0} {
+            usage_error "sweep: $option needs a value" $sweep_usage
+        }
+        set arguments [lassign $arguments value]
+        switch -- $option {
+            -device { set device $value }
+            -l { set length $value }
+            -corner { set corner $value }
+            -temp { set temp $value }
+            -jobs { set jobs $value }
+            -out { set out $value }
+            -kit { set kit $value }
+        }
+    }
+
+    if {$kit ni [empis::kit::known_kits]} {
+        usage_error "sweep: unknown kit '$kit' (known: [join [empis::kit::known_kits] {, }])" $sweep_usage
+    }
+    set devices [empis::kit::device_names]
+    if {$device ne ""} {
+        if {$device ni $devices} {
+            usage_error "sweep: unknown device '$device' (known: [join $devices {, }])" $sweep_usage
+        }
+        set devices [list $device]
+    }
+    set lengths {}
+    if {$length ne ""} {
+        if {![string is double -strict $length] || $length <= 0 || $length > 100} {
+            usage_error "sweep: -l '$length' is not a length in um" $sweep_usage
+        }
+        foreach name $devices {
+            set minimum [empis::kit::device $name min_l]
+            set maximum [empis::kit::device $name max_l]
+            if {$length < $minimum || $length > $maximum} {
+                usage_error "sweep: L of $length um is outside the range of $name ($minimum um to $maximum um)" $sweep_usage
+            }
+        }
+        set lengths [list $length]
+    }
+    set corners $empis::kit::corners
+    if {$corner ne ""} {
+        if {$corner ni $corners} {
+            usage_error "sweep: unknown corner '$corner' (known: [join $corners {, }])" $sweep_usage
+        }
+        set corners [list $corner]
+    }
+    set temperatures $empis::kit::temperatures
+    if {$temp ne ""} {
+        if {$temp ni $temperatures} {
+            usage_error "sweep: unknown temperature '$temp' (known: [join $temperatures {, }])" $sweep_usage
+        }
+        set temperatures [list $temp]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        usage_error "sweep: -jobs '$jobs' is not a positive whole number" $sweep_usage
+    }
+
+    # the library is looked up before any deck is written
+    empis::kit::library $kit
+
+    set selection [empis::sweep::selection $devices $lengths $corners $temperatures]
+    set start [clock milliseconds]
+    set written [empis::sweep::run $kit $selection $jobs $out [list apply {{line} {puts $line; flush stdout}}]]
+    puts [format "empis sweep: %d tables in %s, %.1f s" [llength $written] $out \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+}

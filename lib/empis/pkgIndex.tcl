@@ -1,0 +1,6 @@
+package ifneeded empis 0.1 [list apply {{dir} {
+    foreach name {kit sweep table cli} {
+        source [file join $dir $name.tcl]
+    }
+    package provide empis 0.1
+}} $dir]

@@ -1,0 +1,450 @@
+# Device tables: one ngspice deck a device, length, corner and temperature
+
+namespace eval empis::sweep {
+    variable width_um 10
+
+    # The channel sees only terminal differences, so vin adds no information
+    # to Ron, cgg, cgb or the leakage. It is kept at three levels that span
+    # every node of the sampler (boosted nodes reach 1.3 V), and each deck is
+    # checked to give the same figures at all three, which catches a bias
+    # source that was referred to ground instead of the source.
+    variable vin_grid {0.00 0.70 1.40}
+    variable vsb_grid {0.00 0.10 0.20 0.35 0.50 0.60 0.70 0.85 1.00}
+    variable vgs_first -0.70
+    variable vgs_last 1.40
+    variable vgs_step 0.05
+
+    # Figures at different vin must agree this closely (relative)
+    variable vin_tolerance 0.02
+
+    # Deep in cut-off the channel conductance of the 10 um device falls below
+    # 1e-20 S, where the AC solution is only noise (even its sign), so
+    # ron_ohm_um is recorded at this ceiling there
+    variable ron_ceiling 1e21
+
+    variable columns {corner temp_c l_um vin_v vgs_v vsb_v ron_ohm_um cgg_f_um cgb_f_um ioff_0v7_a_um ioff_1v3_a_um}
+}
+
+proc empis::sweep::vgs_grid {} {
+    variable vgs_first
+    variable vgs_last
+    variable vgs_step
+    set count [expr {int(round(($vgs_last - $vgs_first) / $vgs_step)) + 1}]
+    set grid {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend grid [format %.2f [expr {$vgs_first + $index * $vgs_step}]]
+    }
+    return $grid
+}
+
+proc empis::sweep::deck_name {device length corner temp} {
+    format %s_%sum_%s_%sC $device [format_length $length] $corner $temp
+}
+
+proc empis::sweep::table_path {out device length corner temp} {
+    file join $out $device [format %sum_%s_%sC.tsv [format_length $length] $corner $temp]
+}
+
+# 0.35 -> 0.35, 1 -> 1, 1.0 -> 1
+proc empis::sweep::format_length {length} {
+    set text [format %.3f $length]
+    set text [string trimright $text 0]
+    string trimright $text .
+}
+
+# ngspice deck of one table. Source at vin, gate vgs above it and body vsb
+# below it, with every voltage taken in the device's own sense (source-gate
+# and body-source for the PMOS). Five copies of the device share the bias:
+# R has 1 V AC on its drain and its source current gives the channel
+# conductance, G has AC on its gate (cgg), B has AC on its body and its gate
+# current gives cgb, and two more hold 0.7 V and 1.3 V across the channel
+# for the leakage.
+proc empis::sweep::deck {kit device length corner temp} {
+    variable width_um
+    variable vin_grid
+    variable vsb_grid
+    variable vgs_first
+    variable vgs_last
+    variable vgs_step
+
+    set polarity [empis::kit::device $device polarity]
+    set minimum [empis::kit::device $device min_l]
+    set maximum [empis::kit::device $device max_l]
+    if {$length < $minimum || $length > $maximum} {
+        error "$device: L of $length um is outside its model range ($minimum um to $maximum um)"
+    }
+    set model [empis::kit::model_name $device]
+    set size "w=$width_um l=[format_length $length]"
+
+    if {$polarity eq "n"} {
+        set gate_source "Vgs g s"
+        set body_source "Vsb s b"
+        set drain07 "Vd07 d07 s"
+        set drain13 "Vd13 d13 s"
+        set bias "v(g) - v(s)"
+    } else {
+        set gate_source "Vgs s g"
+        set body_source "Vsb b s"
+        set drain07 "Vd07 s d07"
+        set drain13 "Vd13 s d13"
+        set bias "v(s) - v(g)"
+    }
+
+    set lines [list "* empis sweep: $device, L $length um, W $width_um um, $corner, $temp C"]
+    lappend lines [empis::kit::fet_models $kit $corner]
+    lappend lines "" ".temp $temp"
+
+    # gmin would add 1 pS across each junction, as much as the whole
+    # off-current of a 10 um device at -40 C, so it is set far below that
+    lappend lines ".option reltol=1e-6 abstol=1e-15 gmin=1e-18"
+    lappend lines "" \
+        "Vin s 0 dc 0" \
+        "$gate_source dc 0" \
+        "$body_source dc 0" \
+        "" \
+        "* channel conductance" \
+        "Vdr dr s dc 0 ac 1" \
+        "Vsr sr s dc 0" \
+        "Xr dr g sr b $model $size" \
+        "" \
+        "* gate capacitance" \
+        "Vgg gg g dc 0 ac 1" \
+        "Xg s gg s b $model $size" \
+        "" \
+        "* gate-to-body capacitance" \
+        "Vbb bb b dc 0 ac 1" \
+        "Vgb gb g dc 0" \
+        "Xb s gb s bb $model $size" \
+        "" \
+        "* leakage" \
+        "$drain07 dc 0.7" \
+        "Xl07 d07 g s b $model $size" \
+        "$drain13 dc 1.3" \
+        "Xl13 d13 g s b $model $size" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "foreach vin $vin_grid" \
+        "  alter Vin dc = \$vin" \
+        "  foreach vsb $vsb_grid" \
+        "    alter Vsb dc = \$vsb" \
+        "    dc Vgs $vgs_first $vgs_last $vgs_step" \
+        "    let bias = $bias" \
+        "    let leak07 = -i(Vd07)" \
+        "    let leak13 = -i(Vd13)" \
+        "    echo empis bias \$vin \$vsb \$&bias" \
+        "    echo empis leak07 \$vin \$vsb \$&leak07" \
+        "    echo empis leak13 \$vin \$vsb \$&leak13" \
+        "    destroy all" \
+        "    foreach vgs [vgs_grid]" \
+        "      alter Vgs dc = \$vgs" \
+        "      ac dec 1 10 1e6" \
+        "      let fcap = real(frequency\[5\])" \
+        "      let conductance = real(i(Vsr)\[0\])" \
+        "      let cgg = -imag(i(Vgg)\[5\]) / (2 * pi * fcap)" \
+        "      let cgb = imag(i(Vgb)\[5\]) / (2 * pi * fcap)" \
+        "      echo empis ac \$vin \$vsb \$vgs \$&fcap \$&conductance \$&cgg \$&cgb" \
+        "      destroy all" \
+        "    end" \
+        "  end" \
+        "end" \
+        "echo empis done" \
+        ".endc" \
+        ".end"
+    return "[join $lines \n]\n"
+}
+
+# The kit's models need ngspice's HSPICE compatibility, which also makes W
+# and L read in um
+proc empis::sweep::spiceinit {} {
+    return "set ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
+proc empis::sweep::number {value} {
+    expr {[string is double -strict $value] && $value == $value}
+}
+
+# Table text from an ngspice log of the deck above
+proc empis::sweep::table_text {log device length corner temp} {
+    variable width_um
+    variable vin_grid
+    variable vsb_grid
+    variable vin_tolerance
+    variable ron_ceiling
+    variable columns
+
+    set grid [vgs_grid]
+    set count [llength $grid]
+    set done 0
+    foreach line [split $log \n] {
+        if {[regexp {^\s*Error\M} $line] || [regexp {\mError:} $line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {![regexp {^empis (\S+)(.*)$} $line -> kind rest]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $rest]
+        switch -- $kind {
+            bias - leak07 - leak13 {
+                lassign $fields vin vsb
+                set values [lrange $fields 2 end]
+                if {[llength $values] != $count} {
+                    error "$kind at vin $vin, vsb $vsb has [llength $values] points, not $count"
+                }
+                if {[info exists sweep($kind,$vin,$vsb)]} {
+                    error "$kind at vin $vin, vsb $vsb appears twice"
+                }
+                set sweep($kind,$vin,$vsb) $values
+            }
+            ac {
+                if {[llength $fields] != 7} {
+                    error "garbled AC line: $line"
+                }
+                lassign $fields vin vsb vgs frequency conductance cgg cgb
+                if {[info exists small($vin,$vsb,$vgs)]} {
+                    error "AC point at vin $vin, vsb $vsb, vgs $vgs appears twice"
+                }
+                if {![number $frequency] || abs($frequency - 1e6) > 1} {
+                    error "capacitance taken at $frequency Hz, not 1 MHz"
+                }
+                set small($vin,$vsb,$vgs) [list $conductance $cgg $cgb]
+            }
+            done {
+                set done 1
+            }
+            default {
+                error "unknown record '$kind'"
+            }
+        }
+    }
+    if {!$done} {
+        error "the deck stopped before its last line"
+    }
+
+    set rows {}
+    foreach vin $vin_grid {
+        foreach vsb $vsb_grid {
+            foreach kind {bias leak07 leak13} {
+                if {![info exists sweep($kind,$vin,$vsb)]} {
+                    error "no $kind sweep at vin $vin, vsb $vsb"
+                }
+            }
+            foreach vgs $grid bias $sweep(bias,$vin,$vsb) leak07 $sweep(leak07,$vin,$vsb) leak13 $sweep(leak13,$vin,$vsb) {
+                if {![number $bias] || abs($bias - $vgs) > 1e-6} {
+                    error "the leakage sweep at vin $vin, vsb $vsb put vgs at $bias where $vgs was due"
+                }
+                if {![info exists small($vin,$vsb,$vgs)]} {
+                    error "no AC point at vin $vin, vsb $vsb, vgs $vgs"
+                }
+                lassign $small($vin,$vsb,$vgs) conductance cgg cgb
+                foreach {name reading} [list conductance $conductance cgg $cgg leakage $leak07 leakage $leak13] {
+                    if {![number $reading] || ($name ne "conductance" && $reading <= 0)} {
+                        error "$name at vin $vin, vsb $vsb, vgs $vgs is $reading, not a positive number"
+                    }
+                }
+                if {![number $cgb]} {
+                    error "cgb at vin $vin, vsb $vsb, vgs $vgs is $cgb, not a number"
+                }
+                set figures [list \
+                    [expr {$conductance > $width_um / $ron_ceiling ? $width_um / $conductance : $ron_ceiling}] \
+                    [expr {$cgg / $width_um}] \
+                    [expr {$cgb / $width_um}] \
+                    [expr {$leak07 / $width_um}] \
+                    [expr {$leak13 / $width_um}]]
+                set value($vin,$vgs,$vsb) $figures
+            }
+        }
+    }
+
+    # every figure is the same at each vin
+    set reference [lindex $vin_grid 0]
+    foreach vin [lrange $vin_grid 1 end] {
+        foreach vgs $grid {
+            foreach vsb $vsb_grid {
+                foreach a $value($reference,$vgs,$vsb) b $value($vin,$vgs,$vsb) name {ron cgg cgb ioff_0v7 ioff_1v3} {
+                    set scale [expr {max(abs($a), abs($b))}]
+                    if {$name eq "cgb"} {
+                        # cgb passes through zero, so it is held against cgg
+                        set scale [lindex $value($reference,$vgs,$vsb) 1]
+                    }
+                    if {abs($a - $b) > $vin_tolerance * $scale} {
+                        error "$name at vgs $vgs, vsb $vsb is $a at vin $reference but $b at vin $vin"
+                    }
+                }
+            }
+        }
+    }
+
+    set text "# empis sweep: $device, L $length um, W $width_um um, $corner, $temp C; generated by bin/empis sweep\n"
+    append text [join $columns \t] \n
+    foreach vin $vin_grid {
+        foreach vgs $grid {
+            foreach vsb $vsb_grid {
+                set row [list $corner $temp [format_length $length] $vin $vgs $vsb]
+                foreach figure $value($vin,$vgs,$vsb) {
+                    lappend row [format %.6e $figure]
+                }
+                append text [join $row \t] \n
+            }
+        }
+    }
+    return $text
+}
+
+proc empis::sweep::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc empis::sweep::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Every table that the options select, as {device length corner temp}
+proc empis::sweep::selection {devices lengths corners temperatures} {
+    set jobs {}
+    foreach device $devices {
+        set device_lengths $lengths
+        if {$device_lengths eq ""} {
+            set device_lengths [empis::kit::device $device lengths]
+        }
+        foreach length $device_lengths {
+            foreach corner $corners {
+                foreach temp $temperatures {
+                    lappend jobs [list $device $length $corner $temp]
+                }
+            }
+        }
+    }
+    return $jobs
+}
+
+# Run the decks, at most jobs at a time. Returns the list of tables written.
+# A deck that fails stops the sweep: no new deck is started, the running ones
+# are stopped, and the error names the deck and its log.
+proc empis::sweep::run {kit selection jobs out {report puts}} {
+    variable state
+    array unset state
+    set state(queue) $selection
+    set state(total) [llength $selection]
+    set state(done) 0
+    set state(running) 0
+    set state(failure) ""
+    set state(kit) $kit
+    set state(out) $out
+    set state(report) $report
+    set state(written) {}
+    set state(finished) 0
+    set state(channels) {}
+
+    # decks are written first, so a bad option fails before any run
+    set state(decks) {}
+    foreach item $selection {
+        lassign $item device length corner temp
+        set name [deck_name $device $length $corner $temp]
+        set folder [file join $out run $name]
+        file delete -force $folder
+        file mkdir $folder
+        write_file [file join $folder deck.spice] [deck $kit $device $length $corner $temp]
+        write_file [file join $folder .spiceinit] [spiceinit]
+    }
+
+    if {$state(total) == 0} {
+        return {}
+    }
+    while {$state(running) < $jobs && [llength $state(queue)] > 0} {
+        start_next
+    }
+    while {!$state(finished)} {
+        vwait [namespace current]::state(finished)
+    }
+    if {$state(failure) ne ""} {
+        error $state(failure)
+    }
+    return $state(written)
+}
+
+proc empis::sweep::start_next {} {
+    variable state
+    set state(queue) [lassign $state(queue) item]
+    lassign $item device length corner temp
+    set name [deck_name $device $length $corner $temp]
+    set folder [file join $state(out) run $name]
+    set command [list sh -c {cd "$1" && exec ngspice -b deck.spice > ngspice.log 2>&1} empis-sweep $folder]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    set state(start,$channel) [clock milliseconds]
+    set state(item,$channel) $item
+    lappend state(channels) $channel
+    incr state(running)
+    fileevent $channel readable [list [namespace current]::finish $channel]
+}
+
+proc empis::sweep::finish {channel} {
+    variable state
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set exit_failed [catch {close $channel} exit_message]
+    incr state(running) -1
+    set state(channels) [lsearch -all -inline -not -exact $state(channels) $channel]
+    if {$state(failure) ne ""} {
+        if {$state(running) == 0} {
+            set state(finished) 1
+        }
+        return
+    }
+
+    lassign $state(item,$channel) device length corner temp
+    set name [deck_name $device $length $corner $temp]
+    set folder [file join $state(out) run $name]
+    set log [file join $folder ngspice.log]
+    set seconds [expr {([clock milliseconds] - $state(start,$channel)) / 1000.0}]
+
+    set failed [catch {
+        if {$exit_failed} {
+            error "ngspice exited with an error ($exit_message)"
+        }
+        set text [table_text [read_file $log] $device $length $corner $temp]
+        set path [table_path $state(out) $device $length $corner $temp]
+        write_file $path $text
+        lappend state(written) $path
+    } message]
+    if {$failed} {
+        set state(failure) "deck $name failed: $message (log: $log)"
+        stop_all
+        if {$state(running) == 0} {
+            set state(finished) 1
+        }
+        return
+    }
+
+    incr state(done)
+    {*}$state(report) [format {[%d/%d] %s L %s um %s %s C %.1f s} \
+        $state(done) $state(total) $device [format_length $length] $corner $temp $seconds]
+    if {[llength $state(queue)] > 0} {
+        start_next
+    } elseif {$state(running) == 0} {
+        set state(finished) 1
+    }
+}
+
+proc empis::sweep::stop_all {} {
+    variable state
+    foreach channel $state(channels) {
+        foreach process [pid $channel] {
+            catch {exec pkill -TERM -P $process}
+            catch {exec kill -TERM $process}
+        }
+    }
+}

@@ -1,0 +1,275 @@
+# Reading the device tables and looking up values inside their grid
+
+namespace eval empis::table {
+    variable count 0
+    variable axes {vin_v vgs_v vsb_v}
+    variable figures {ron_ohm_um cgg_f_um cgb_f_um ioff_0v7_a_um ioff_1v3_a_um}
+    variable labels {corner temp_c l_um}
+
+    # Ron and the leakage move exponentially with VGS in weak inversion, so
+    # they are interpolated in their logarithm
+    variable logarithmic {ron_ohm_um ioff_0v7_a_um ioff_1v3_a_um}
+}
+
+proc empis::table::fail {path message} {
+    return -code error -errorcode {EMPIS TABLE} "$path: $message"
+}
+
+proc empis::table::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]}
+}
+
+# Load a table and return its handle
+proc empis::table::load {path} {
+    variable count
+    variable axes
+    variable figures
+    variable labels
+    variable logarithmic
+
+    if {![file isfile $path]} {
+        fail $path "no such table"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set header {}
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$header eq ""} {
+            set header $fields
+            foreach column [concat $labels $axes $figures] {
+                if {$column ni $header} {
+                    fail $path "no column $column"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            fail $path "line $line_number has [llength $fields] fields, the header has [llength $header]"
+        }
+        lappend rows $line_number $fields
+    }
+    if {$header eq ""} {
+        fail $path "empty table"
+    }
+    if {[llength $rows] == 0} {
+        fail $path "no rows under the header"
+    }
+
+    foreach column [concat $labels $axes $figures] {
+        set index($column) [lsearch -exact $header $column]
+    }
+
+    set handle [namespace current]::table[incr count]
+    upvar #0 $handle table
+    set table(path) $path
+    foreach {line_number fields} $rows {
+        foreach column $labels {
+            set value [lindex $fields $index($column)]
+            if {![info exists table($column)]} {
+                set table($column) $value
+            } elseif {$table($column) ne $value} {
+                unset table
+                fail $path "line $line_number: $column is $value, earlier rows have $table($column)"
+            }
+        }
+        set point {}
+        foreach column [concat $axes $figures] {
+            set value [lindex $fields $index($column)]
+            if {![finite $value]} {
+                unset table
+                fail $path "line $line_number: $column is '$value', not a number"
+            }
+            if {$column in $logarithmic && $value <= 0} {
+                unset table
+                fail $path "line $line_number: $column is $value, which has no logarithm"
+            }
+            lappend point [expr {double($value)}]
+        }
+        set coordinates [lrange $point 0 2]
+        if {[info exists seen($coordinates)]} {
+            unset table
+            fail $path "line $line_number repeats the point vin [lindex $coordinates 0], vgs [lindex $coordinates 1], vsb [lindex $coordinates 2]"
+        }
+        set seen($coordinates) [lrange $point 3 end]
+        foreach axis $axes value $coordinates {
+            set values($axis,$value) 1
+        }
+    }
+
+    # full grid
+    foreach axis $axes {
+        set grid {}
+        foreach key [array names values $axis,*] {
+            lappend grid [lindex [split $key ,] 1]
+        }
+        set table(axis,$axis) [lsort -real $grid]
+    }
+    set expected [expr {[llength $table(axis,vin_v)] * [llength $table(axis,vgs_v)] * [llength $table(axis,vsb_v)]}]
+    foreach vin $table(axis,vin_v) {
+        foreach vgs $table(axis,vgs_v) {
+            foreach vsb $table(axis,vsb_v) {
+                if {![info exists seen([list $vin $vgs $vsb])]} {
+                    unset table
+                    fail $path "the grid has no row at vin $vin, vgs $vgs, vsb $vsb"
+                }
+            }
+        }
+    }
+    foreach axis $axes {
+        if {[llength $table(axis,$axis)] < 2} {
+            unset table
+            fail $path "$axis has a single value, so nothing can be interpolated"
+        }
+    }
+
+    set i 0
+    foreach vin $table(axis,vin_v) {
+        set j 0
+        foreach vgs $table(axis,vgs_v) {
+            set k 0
+            foreach vsb $table(axis,vsb_v) {
+                foreach column $figures value $seen([list $vin $vgs $vsb]) {
+                    if {$column in $logarithmic} {
+                        set value [expr {log($value)}]
+                    }
+                    set table($column,$i,$j,$k) $value
+                }
+                incr k
+            }
+            incr j
+        }
+        incr i
+    }
+    return $handle
+}
+
+proc empis::table::free {handle} {
+    upvar #0 $handle table
+    unset -nocomplain table
+}
+
+# corner, temp_c, l_um, path or axis,NAME of a loaded table
+proc empis::table::property {handle key} {
+    upvar #0 $handle table
+    if {![array exists table]} {
+        error "no table $handle"
+    }
+    if {![info exists table($key)]} {
+        error "$table(path): no entry $key"
+    }
+    return $table($key)
+}
+
+# Index of the grid cell that holds value, and the fraction across it
+proc empis::table::bracket {path axis grid value} {
+    set first [lindex $grid 0]
+    set last [lindex $grid end]
+    set slack [expr {1e-9 * max(1.0, abs($last - $first))}]
+    if {$value < $first - $slack || $value > $last + $slack} {
+        fail $path "$axis of $value is outside the grid ($first to $last)"
+    }
+    set count [llength $grid]
+    for {set index 0} {$index < $count - 2} {incr index} {
+        if {$value <= [lindex $grid [expr {$index + 1}]]} {
+            break
+        }
+    }
+    set low [lindex $grid $index]
+    set high [lindex $grid [expr {$index + 1}]]
+    set fraction [expr {($value - $low) / ($high - $low)}]
+    set fraction [expr {min(1.0, max(0.0, $fraction))}]
+    list $index $fraction
+}
+
+# Value of a column at (vin, vgs, vsb), in the device's own sense
+proc empis::table::lookup {handle column vin vgs vsb} {
+    variable figures
+    variable logarithmic
+    upvar #0 $handle table
+    if {![array exists table]} {
+        error "no table $handle"
+    }
+    if {$column ni $figures} {
+        fail $table(path) "no figure $column (known: [join $figures {, }])"
+    }
+    foreach axis {vin_v vgs_v vsb_v} value [list $vin $vgs $vsb] {
+        if {![finite $value]} {
+            fail $table(path) "$axis of '$value' is not a number"
+        }
+        lassign [bracket $table(path) $axis $table(axis,$axis) $value] index($axis) fraction($axis)
+    }
+
+    set result 0.0
+    foreach di {0 1} {
+        set wi [expr {$di ? $fraction(vin_v) : 1.0 - $fraction(vin_v)}]
+        foreach dj {0 1} {
+            set wj [expr {$dj ? $fraction(vgs_v) : 1.0 - $fraction(vgs_v)}]
+            foreach dk {0 1} {
+                set wk [expr {$dk ? $fraction(vsb_v) : 1.0 - $fraction(vsb_v)}]
+                set weight [expr {$wi * $wj * $wk}]
+                if {$weight == 0} {
+                    continue
+                }
+                set key $column,[expr {$index(vin_v) + $di}],[expr {$index(vgs_v) + $dj}],[expr {$index(vsb_v) + $dk}]
+                set result [expr {$result + $weight * $table($key)}]
+            }
+        }
+    }
+    if {$column in $logarithmic} {
+        return [expr {exp($result)}]
+    }
+    return $result
+}
+
+proc empis::table::path {out device length corner temp} {
+    empis::sweep::table_path $out $device $length $corner $temp
+}
+
+# Load the table of every corner and temperature of one device and length
+proc empis::table::load_set {out device length {corners {}} {temperatures {}}} {
+    if {$corners eq ""} {
+        set corners $empis::kit::corners
+    }
+    if {$temperatures eq ""} {
+        set temperatures $empis::kit::temperatures
+    }
+    set handles {}
+    foreach corner $corners {
+        foreach temp $temperatures {
+            lappend handles [load [path $out $device $length $corner $temp]]
+        }
+    }
+    return $handles
+}
+
+# The table with the largest (or smallest) value of a column at one point,
+# as {handle value}. The slowest NMOS is the largest ron_ohm_um, the
+# leakiest device the largest ioff. An earlier table wins a tie.
+proc empis::table::worst {handles column sense vin vgs vsb} {
+    if {$sense ni {largest smallest}} {
+        error "sense must be largest or smallest, not '$sense'"
+    }
+    if {[llength $handles] == 0} {
+        error "no tables to choose from"
+    }
+    set best ""
+    foreach handle $handles {
+        set value [lookup $handle $column $vin $vgs $vsb]
+        if {$best eq ""
+                || ($sense eq "largest" && $value > $best_value)
+                || ($sense eq "smallest" && $value < $best_value)} {
+            set best $handle
+            set best_value $value
+        }
+    }
+    list $best $best_value
+}
