@@ -14,7 +14,7 @@ EMPIS    := $(wildcard bin/empis lib/empis/*.tcl)
 .PHONY: all tables sizes netlist benches layout signoff test unit clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: tables signoff
 
 tables: $(TABLES)
 sizes: $(SIZES)
@@ -53,7 +53,9 @@ signoff: $(NETLIST) $(BENCHES) $(GDS) $(LEF)
 unit: $(NETLIST) $(BENCHES) $(TABLES)
 	tclsh tests/all.tcl
 
-test: unit signoff
+test: unit plots signoff
 
 clean:
 	rm -rf build
+
+include studies/device_tables/plots.mk

@@ -9,14 +9,15 @@ commands:
 
 empis COMMAND -help prints the options of a command.}
 
-    variable sweep_usage {usage: empis sweep ?-device NAME? ?-l UM? ?-corner C? ?-temp T? ?-jobs N? ?-out DIR? ?-kit KIT?
+    variable sweep_usage {usage: empis sweep ?-device NAME? ?-l UM? ?-w UM? ?-corner C? ?-temp T? ?-jobs N? ?-out DIR? ?-kit KIT?
 
 With no options every table is built into build/tables: nfet_01v8_lvt and
 pfet_01v8_lvt at L of 0.35, 0.5 and 1 um, nfet_03v3_nvt at 0.5 and 0.9 um, each
-at tt, ss, ff, sf and fs and at -40, 27 and 85 C.
+at tt, ss, ff, sf and fs and at -40, 27 and 85 C, at W = 10 um.
 
   -device NAME   nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt
   -l UM          channel length in um, inside the device's model range
+  -w UM          drawn width in um (default 10); other widths go to DIR/DEVICE/wWum/
   -corner C      tt, ss, ff, sf or fs
   -temp T        -40, 27 or 85
   -jobs N        decks run at a time (default: the number of cores)
@@ -77,21 +78,19 @@ proc empis::cli::dispatch {arguments} {
 proc empis::cli::sweep {arguments} {
     variable sweep_usage
     set kit sky130A
-    set device ""
-    set length ""
-    set corner ""
-    set temp ""
     set jobs [cores]
     set out build/tables
 
+    # device, length, corner and temp stay unset unless given, so that an
+    # empty value is checked rather than read as no choice
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments option]
         if {$option in {-help --help -h}} {
             puts $sweep_usage
             return
         }
-        if {$option ni {-device -l -corner -temp -jobs -out -kit}} {
-            usage_error "sweep: unknown option '$option' (known: -device, -l, -corner, -temp, -jobs, -out, -kit, -help)" $sweep_usage
+        if {$option ni {-device -l -w -corner -temp -jobs -out -kit}} {
+            usage_error "sweep: unknown option '$option' (known: -device, -l, -w, -corner, -temp, -jobs, -out, -kit, -help)" $sweep_usage
         }
         if {[llength $arguments] == 0} {
             usage_error "sweep: $option needs a value" $sweep_usage
@@ -100,6 +99,7 @@ proc empis::cli::sweep {arguments} {
         switch -- $option {
             -device { set device $value }
             -l { set length $value }
+            -w { set width $value }
             -corner { set corner $value }
             -temp { set temp $value }
             -jobs { set jobs $value }
@@ -112,35 +112,38 @@ proc empis::cli::sweep {arguments} {
         usage_error "sweep: unknown kit '$kit' (known: [join [empis::kit::known_kits] {, }])" $sweep_usage
     }
     set devices [empis::kit::device_names]
-    if {$device ne ""} {
+    if {[info exists device]} {
         if {$device ni $devices} {
             usage_error "sweep: unknown device '$device' (known: [join $devices {, }])" $sweep_usage
         }
         set devices [list $device]
     }
     set lengths {}
-    if {$length ne ""} {
-        if {![string is double -strict $length] || $length <= 0 || $length > 100} {
+    if {[info exists length]} {
+        # NaN passes every comparison, so the test is written to fail it
+        if {![string is double -strict $length] || !($length > 0 && $length <= 100)} {
             usage_error "sweep: -l '$length' is not a length in um" $sweep_usage
         }
-        foreach name $devices {
-            set minimum [empis::kit::device $name min_l]
-            set maximum [empis::kit::device $name max_l]
-            if {$length < $minimum || $length > $maximum} {
-                usage_error "sweep: L of $length um is outside the range of $name ($minimum um to $maximum um)" $sweep_usage
-            }
-        }
+        check_range $devices L l $length
         set lengths [list $length]
     }
+    if {[info exists width]} {
+        if {![string is double -strict $width] || !($width > 0)} {
+            usage_error "sweep: -w '$width' is not a width in um" $sweep_usage
+        }
+        check_range $devices W w $width
+    } else {
+        set width ""
+    }
     set corners $empis::kit::corners
-    if {$corner ne ""} {
+    if {[info exists corner]} {
         if {$corner ni $corners} {
             usage_error "sweep: unknown corner '$corner' (known: [join $corners {, }])" $sweep_usage
         }
         set corners [list $corner]
     }
     set temperatures $empis::kit::temperatures
-    if {$temp ne ""} {
+    if {[info exists temp]} {
         if {$temp ni $temperatures} {
             usage_error "sweep: unknown temperature '$temp' (known: [join $temperatures {, }])" $sweep_usage
         }
@@ -149,13 +152,42 @@ proc empis::cli::sweep {arguments} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         usage_error "sweep: -jobs '$jobs' is not a positive whole number" $sweep_usage
     }
+    if {$out eq ""} {
+        usage_error "sweep: -out is empty" $sweep_usage
+    }
 
     # the library is looked up before any deck is written
     empis::kit::library $kit
 
-    set selection [empis::sweep::selection $devices $lengths $corners $temperatures]
+    set selection [empis::sweep::selection $devices $lengths $corners $temperatures $width]
     set start [clock milliseconds]
+    set cpu_start [children_cpu]
     set written [empis::sweep::run $kit $selection $jobs $out [list apply {{line} {puts $line; flush stdout}}]]
-    puts [format "empis sweep: %d tables in %s, %.1f s" [llength $written] $out \
-        [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set summary [format "empis sweep: %d tables in %s, %.1f s wall, %.2f core-minutes of ngspice, %d jobs" \
+        [llength $written] $out [expr {([clock milliseconds] - $start) / 1000.0}] \
+        [expr {([children_cpu] - $cpu_start) / 60.0}] $jobs]
+    puts $summary
+    empis::sweep::write_file [file join $out sweep.time] "$summary\n"
+}
+
+# A length or width inside the model range of every device
+proc empis::cli::check_range {devices name key value} {
+    variable sweep_usage
+    foreach device $devices {
+        set minimum [empis::kit::device $device min_$key]
+        set maximum [empis::kit::device $device max_$key]
+        if {$value < $minimum || $value > $maximum} {
+            usage_error "sweep: $name of $value um is outside the range of $device ($minimum um to $maximum um)" $sweep_usage
+        }
+    }
+}
+
+# CPU seconds of the finished child processes, from /proc
+proc empis::cli::children_cpu {} {
+    set channel [open /proc/self/stat r]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string trim [string range $stat [string last ) $stat]+2 end]]]
+    set ticks [exec getconf CLK_TCK]
+    expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}
 }

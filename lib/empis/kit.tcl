@@ -1,13 +1,13 @@
 # Process kits and the devices that Empis tabulates
 
 namespace eval empis::kit {
-    # L range and the lengths of the standard table set, in um. The kit
-    # models the native device only from 0.5 um to 0.908 um, so its longer
-    # table is at 0.9 um rather than 1 um.
+    # L and W ranges and the lengths of the standard table set, in um. The
+    # kit models the native device only from 0.5 um to 0.908 um, so its
+    # longer table is at 0.9 um rather than 1 um.
     variable devices {
-        nfet_01v8_lvt {polarity n min_l 0.35 max_l 20 lengths {0.35 0.5 1}}
-        pfet_01v8_lvt {polarity p min_l 0.35 max_l 20 lengths {0.35 0.5 1}}
-        nfet_03v3_nvt {polarity n min_l 0.5 max_l 0.9 lengths {0.5 0.9}}
+        nfet_01v8_lvt {polarity n min_l 0.35 max_l 20 min_w 0.42 max_w 100 lengths {0.35 0.5 1}}
+        pfet_01v8_lvt {polarity p min_l 0.35 max_l 20 min_w 0.42 max_w 100 lengths {0.35 0.5 1}}
+        nfet_03v3_nvt {polarity n min_l 0.5 max_l 0.9 min_w 0.42 max_w 100 lengths {0.5 0.9}}
     }
     variable kits {sky130A}
     variable corners {tt ss ff sf fs}

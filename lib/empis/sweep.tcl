@@ -1,7 +1,14 @@
 # Device tables: one ngspice deck a device, length, corner and temperature
 
 namespace eval empis::sweep {
+    # Standard width of the tables. Narrow devices differ per um because of
+    # the kit's width-dependent threshold shift, so -w tabulates a drawn width.
     variable width_um 10
+
+    # Drain and source diffusion 0.29 um long, as the kit's xschem symbols
+    # draw a single finger. With no area the model falls back to a fixed
+    # 1e-14 A junction current, which would set a false leakage floor.
+    variable diffusion_um 0.29
 
     # The channel sees only terminal differences, so vin adds no information
     # to Ron, cgg, cgb or the leakage. It is kept at three levels that span
@@ -17,12 +24,32 @@ namespace eval empis::sweep {
     # Figures at different vin must agree this closely (relative)
     variable vin_tolerance 0.02
 
-    # Deep in cut-off the channel conductance of the 10 um device falls below
-    # 1e-20 S, where the AC solution is only noise (even its sign), so
-    # ron_ohm_um is recorded at this ceiling there
-    variable ron_ceiling 1e21
+    # Drain-source voltages of the leakage columns: the main switch in hold
+    # (at most 0.25 V between input and VCM), the supply, a boosted node
+    # against its rail, and the doubler node at 2 VDD
+    variable leak_vds {0.25 0.70 1.30 1.40}
 
-    variable columns {corner temp_c l_um vin_v vgs_v vsb_v ron_ohm_um cgg_f_um cgb_f_um ioff_0v7_a_um ioff_1v3_a_um}
+    # Deep in cut-off the channel conductance falls below 1e-21 S per um and
+    # the leakage below 1e-16 A per um, where the AC and DC solutions are only
+    # rounding noise (the DC currents come in steps of 2^-55 A). Such values
+    # are recorded at these limits. A value that is negative by more than the
+    # limit is a real fault and stops the deck.
+    variable ron_ceiling 1e21
+    variable ioff_floor 1e-16
+}
+
+# Column names of the tables
+proc empis::sweep::columns {} {
+    set names {corner temp_c l_um w_um vin_v vgs_v vsb_v ron_ohm_um cgg_f_um cgb_f_um}
+    foreach vds $empis::sweep::leak_vds {
+        lappend names [leak_column $vds]
+    }
+    return $names
+}
+
+# 0.25 -> ioff_0v25_a_um, 0.70 -> ioff_0v7_a_um
+proc empis::sweep::leak_column {vds} {
+    return ioff_[string map {. v} [format_length $vds]]_a_um
 }
 
 proc empis::sweep::vgs_grid {} {
@@ -37,12 +64,22 @@ proc empis::sweep::vgs_grid {} {
     return $grid
 }
 
-proc empis::sweep::deck_name {device length corner temp} {
-    format %s_%sum_%s_%sC $device [format_length $length] $corner $temp
+proc empis::sweep::deck_name {device length corner temp {width ""}} {
+    set name [format %s_%sum_%s_%sC $device [format_length $length] $corner $temp]
+    if {$width ne "" && $width != $empis::sweep::width_um} {
+        append name _w[format_length $width]um
+    }
+    return $name
 }
 
-proc empis::sweep::table_path {out device length corner temp} {
-    file join $out $device [format %sum_%s_%sC.tsv [format_length $length] $corner $temp]
+# Tables of the standard width sit in a folder for each device, other widths
+# in a subfolder for each width
+proc empis::sweep::table_path {out device length corner temp {width ""}} {
+    set folder [file join $out $device]
+    if {$width ne "" && $width != $empis::sweep::width_um} {
+        set folder [file join $folder w[format_length $width]um]
+    }
+    file join $folder [format %sum_%s_%sC.tsv [format_length $length] $corner $temp]
 }
 
 # 0.35 -> 0.35, 1 -> 1, 1.0 -> 1
@@ -57,10 +94,12 @@ proc empis::sweep::format_length {length} {
 # and body-source for the PMOS). Five copies of the device share the bias:
 # R has 1 V AC on its drain and its source current gives the channel
 # conductance, G has AC on its gate (cgg), B has AC on its body and its gate
-# current gives cgb, and two more hold 0.7 V and 1.3 V across the channel
-# for the leakage.
-proc empis::sweep::deck {kit device length corner temp} {
+# current gives cgb, and one more for each leakage voltage holds it across
+# the channel.
+proc empis::sweep::deck {kit device length corner temp {width ""}} {
     variable width_um
+    variable diffusion_um
+    variable leak_vds
     variable vin_grid
     variable vsb_grid
     variable vgs_first
@@ -70,27 +109,45 @@ proc empis::sweep::deck {kit device length corner temp} {
     set polarity [empis::kit::device $device polarity]
     set minimum [empis::kit::device $device min_l]
     set maximum [empis::kit::device $device max_l]
-    if {$length < $minimum || $length > $maximum} {
+    # written so that NaN fails the range test
+    if {!($length >= $minimum && $length <= $maximum)} {
         error "$device: L of $length um is outside its model range ($minimum um to $maximum um)"
     }
+    if {$width eq ""} {
+        set width $width_um
+    }
+    check_width $device $width
     set model [empis::kit::model_name $device]
-    set size "w=$width_um l=[format_length $length]"
+    set area [format %.6g [expr {$width * $diffusion_um}]]
+    set perimeter [format %.6g [expr {2 * ($width + $diffusion_um)}]]
+    set size "w=[format_length $width] l=[format_length $length] ad=$area as=$area pd=$perimeter ps=$perimeter"
 
     if {$polarity eq "n"} {
         set gate_source "Vgs g s"
         set body_source "Vsb s b"
-        set drain07 "Vd07 d07 s"
-        set drain13 "Vd13 d13 s"
         set bias "v(g) - v(s)"
     } else {
         set gate_source "Vgs s g"
         set body_source "Vsb b s"
-        set drain07 "Vd07 s d07"
-        set drain13 "Vd13 s d13"
         set bias "v(s) - v(g)"
     }
 
-    set lines [list "* empis sweep: $device, L $length um, W $width_um um, $corner, $temp C"]
+    set leak_lines {}
+    set leak_lets {}
+    foreach vds $leak_vds {
+        set tag [string map {. v} [format_length $vds]]
+        if {$polarity eq "n"} {
+            lappend leak_lines "Vd$tag d$tag s dc $vds"
+        } else {
+            lappend leak_lines "Vd$tag s d$tag dc $vds"
+        }
+        lappend leak_lines "Xl$tag d$tag g s b $model $size"
+        lappend leak_lets \
+            "    let leak$tag = -i(Vd$tag)" \
+            "    echo empis leak $vds \$vin \$vsb \$&leak$tag"
+    }
+
+    set lines [list "* empis sweep: $device, L $length um, W [format_length $width] um, $corner, $temp C"]
     lappend lines [empis::kit::fet_models $kit $corner]
     lappend lines "" ".temp $temp"
 
@@ -117,10 +174,7 @@ proc empis::sweep::deck {kit device length corner temp} {
         "Xb s gb s bb $model $size" \
         "" \
         "* leakage" \
-        "$drain07 dc 0.7" \
-        "Xl07 d07 g s b $model $size" \
-        "$drain13 dc 1.3" \
-        "Xl13 d13 g s b $model $size" \
+        {*}$leak_lines \
         "" \
         ".control" \
         "set num_threads=1" \
@@ -130,11 +184,8 @@ proc empis::sweep::deck {kit device length corner temp} {
         "    alter Vsb dc = \$vsb" \
         "    dc Vgs $vgs_first $vgs_last $vgs_step" \
         "    let bias = $bias" \
-        "    let leak07 = -i(Vd07)" \
-        "    let leak13 = -i(Vd13)" \
         "    echo empis bias \$vin \$vsb \$&bias" \
-        "    echo empis leak07 \$vin \$vsb \$&leak07" \
-        "    echo empis leak13 \$vin \$vsb \$&leak13" \
+        {*}$leak_lets \
         "    destroy all" \
         "    foreach vgs [vgs_grid]" \
         "      alter Vgs dc = \$vgs" \
@@ -154,27 +205,46 @@ proc empis::sweep::deck {kit device length corner temp} {
     return "[join $lines \n]\n"
 }
 
+proc empis::sweep::check_width {device width} {
+    set minimum [empis::kit::device $device min_w]
+    set maximum [empis::kit::device $device max_w]
+    if {![string is double -strict $width] || !($width >= $minimum && $width <= $maximum)} {
+        error "$device: W of $width um is outside its model range ($minimum um to $maximum um)"
+    }
+}
+
 # The kit's models need ngspice's HSPICE compatibility, which also makes W
 # and L read in um
 proc empis::sweep::spiceinit {} {
     return "set ngbehavior=hsa\nset ng_nomodcheck\n"
 }
 
+# Tcl reads inf, and an overflowing figure such as 1e400, as a double, so
+# the magnitude is checked as well
 proc empis::sweep::number {value} {
-    expr {[string is double -strict $value] && $value == $value}
+    expr {[string is double -strict $value] && $value == $value
+        && abs(double($value)) <= 1.7976931348623157e308}
 }
 
 # Table text from an ngspice log of the deck above
-proc empis::sweep::table_text {log device length corner temp} {
+proc empis::sweep::table_text {log device length corner temp {width ""}} {
     variable width_um
     variable vin_grid
     variable vsb_grid
+    variable leak_vds
     variable vin_tolerance
     variable ron_ceiling
-    variable columns
+    variable ioff_floor
 
+    if {$width eq ""} {
+        set width $width_um
+    }
     set grid [vgs_grid]
     set count [llength $grid]
+    set kinds [list bias]
+    foreach vds $leak_vds {
+        lappend kinds leak$vds
+    }
     set done 0
     foreach line [split $log \n] {
         if {[regexp {^\s*Error\M} $line] || [regexp {\mError:} $line]} {
@@ -185,7 +255,14 @@ proc empis::sweep::table_text {log device length corner temp} {
         }
         set fields [regexp -all -inline {\S+} $rest]
         switch -- $kind {
-            bias - leak07 - leak13 {
+            bias - leak {
+                if {$kind eq "leak"} {
+                    set fields [lassign $fields vds]
+                    if {$vds ni $leak_vds} {
+                        error "leakage sweep at $vds V, which is not one of $leak_vds"
+                    }
+                    append kind $vds
+                }
                 lassign $fields vin vsb
                 set values [lrange $fields 2 end]
                 if {[llength $values] != $count} {
@@ -221,15 +298,18 @@ proc empis::sweep::table_text {log device length corner temp} {
         error "the deck stopped before its last line"
     }
 
-    set rows {}
+    set conductance_limit [expr {$width / $ron_ceiling}]
+    set leak_limit [expr {$ioff_floor * $width}]
     foreach vin $vin_grid {
         foreach vsb $vsb_grid {
-            foreach kind {bias leak07 leak13} {
+            foreach kind $kinds {
                 if {![info exists sweep($kind,$vin,$vsb)]} {
                     error "no $kind sweep at vin $vin, vsb $vsb"
                 }
             }
-            foreach vgs $grid bias $sweep(bias,$vin,$vsb) leak07 $sweep(leak07,$vin,$vsb) leak13 $sweep(leak13,$vin,$vsb) {
+            set index 0
+            foreach vgs $grid {
+                set bias [lindex $sweep(bias,$vin,$vsb) $index]
                 if {![number $bias] || abs($bias - $vgs) > 1e-6} {
                     error "the leakage sweep at vin $vin, vsb $vsb put vgs at $bias where $vgs was due"
                 }
@@ -237,37 +317,75 @@ proc empis::sweep::table_text {log device length corner temp} {
                     error "no AC point at vin $vin, vsb $vsb, vgs $vgs"
                 }
                 lassign $small($vin,$vsb,$vgs) conductance cgg cgb
-                foreach {name reading} [list conductance $conductance cgg $cgg leakage $leak07 leakage $leak13] {
-                    if {![number $reading] || ($name ne "conductance" && $reading <= 0)} {
-                        error "$name at vin $vin, vsb $vsb, vgs $vgs is $reading, not a positive number"
+                unset small($vin,$vsb,$vgs)
+                foreach {name reading} [list conductance $conductance cgg $cgg cgb $cgb] {
+                    if {![number $reading]} {
+                        error "$name at vin $vin, vsb $vsb, vgs $vgs is $reading, not a number"
                     }
                 }
-                if {![number $cgb]} {
-                    error "cgb at vin $vin, vsb $vsb, vgs $vgs is $cgb, not a number"
+                if {$cgg <= 0} {
+                    error "cgg at vin $vin, vsb $vsb, vgs $vgs is $cgg, not a positive number"
+                }
+                if {$conductance < -$conductance_limit} {
+                    error "conductance at vin $vin, vsb $vsb, vgs $vgs is $conductance, negative beyond the rounding noise"
                 }
                 set figures [list \
-                    [expr {$conductance > $width_um / $ron_ceiling ? $width_um / $conductance : $ron_ceiling}] \
-                    [expr {$cgg / $width_um}] \
-                    [expr {$cgb / $width_um}] \
-                    [expr {$leak07 / $width_um}] \
-                    [expr {$leak13 / $width_um}]]
+                    [expr {$conductance > $conductance_limit ? $width / $conductance : $ron_ceiling}] \
+                    [expr {$cgg / $width}] \
+                    [expr {$cgb / $width}]]
+                foreach vds $leak_vds {
+                    set leakage [lindex $sweep(leak$vds,$vin,$vsb) $index]
+                    if {![number $leakage]} {
+                        error "leakage at $vds V, vin $vin, vsb $vsb, vgs $vgs is $leakage, not a number"
+                    }
+                    if {$leakage < -$leak_limit} {
+                        error "leakage at $vds V, vin $vin, vsb $vsb, vgs $vgs is $leakage, negative beyond the rounding noise"
+                    }
+                    lappend figures [expr {$leakage > $leak_limit ? $leakage / $width : $ioff_floor}]
+                }
                 set value($vin,$vgs,$vsb) $figures
+                incr index
+            }
+            foreach kind $kinds {
+                unset sweep($kind,$vin,$vsb)
             }
         }
     }
 
+    # records left over lie off the grid
+    foreach key [array names small] {
+        lassign [split $key ,] vin vsb vgs
+        error "AC point at vin $vin, vsb $vsb, vgs $vgs is off the grid"
+    }
+    foreach key [array names sweep] {
+        lassign [split $key ,] kind vin vsb
+        error "$kind sweep at vin $vin, vsb $vsb is off the grid"
+    }
+
     # every figure is the same at each vin
+    set names [lrange [columns] 7 end]
     set reference [lindex $vin_grid 0]
     foreach vin [lrange $vin_grid 1 end] {
         foreach vgs $grid {
             foreach vsb $vsb_grid {
-                foreach a $value($reference,$vgs,$vsb) b $value($vin,$vgs,$vsb) name {ron cgg cgb ioff_0v7 ioff_1v3} {
-                    set scale [expr {max(abs($a), abs($b))}]
-                    if {$name eq "cgb"} {
+                foreach a $value($reference,$vgs,$vsb) b $value($vin,$vgs,$vsb) name $names {
+                    # values near the rounding noise may differ by the noise
+                    set x $a
+                    set y $b
+                    set slack 0.0
+                    if {$name eq "ron_ohm_um"} {
+                        set x [expr {1.0 / $a}]
+                        set y [expr {1.0 / $b}]
+                        set slack [expr {1.0 / $ron_ceiling}]
+                    } elseif {[string match ioff_* $name]} {
+                        set slack $ioff_floor
+                    }
+                    set scale [expr {max(abs($x), abs($y))}]
+                    if {$name eq "cgb_f_um"} {
                         # cgb passes through zero, so it is held against cgg
                         set scale [lindex $value($reference,$vgs,$vsb) 1]
                     }
-                    if {abs($a - $b) > $vin_tolerance * $scale} {
+                    if {abs($x - $y) > $vin_tolerance * $scale + $slack} {
                         error "$name at vgs $vgs, vsb $vsb is $a at vin $reference but $b at vin $vin"
                     }
                 }
@@ -275,12 +393,12 @@ proc empis::sweep::table_text {log device length corner temp} {
         }
     }
 
-    set text "# empis sweep: $device, L $length um, W $width_um um, $corner, $temp C; generated by bin/empis sweep\n"
-    append text [join $columns \t] \n
+    set text "# empis sweep: $device, L $length um, W [format_length $width] um, $corner, $temp C; generated by bin/empis sweep\n"
+    append text [join [columns] \t] \n
     foreach vin $vin_grid {
         foreach vgs $grid {
             foreach vsb $vsb_grid {
-                set row [list $corner $temp [format_length $length] $vin $vgs $vsb]
+                set row [list $corner $temp [format_length $length] [format_length $width] $vin $vgs $vsb]
                 foreach figure $value($vin,$vgs,$vsb) {
                     lappend row [format %.6e $figure]
                 }
@@ -309,7 +427,7 @@ proc empis::sweep::read_file {path} {
 }
 
 # Every table that the options select, as {device length corner temp}
-proc empis::sweep::selection {devices lengths corners temperatures} {
+proc empis::sweep::selection {devices lengths corners temperatures {width ""}} {
     set jobs {}
     foreach device $devices {
         set device_lengths $lengths
@@ -319,7 +437,7 @@ proc empis::sweep::selection {devices lengths corners temperatures} {
         foreach length $device_lengths {
             foreach corner $corners {
                 foreach temp $temperatures {
-                    lappend jobs [list $device $length $corner $temp]
+                    lappend jobs [list $device $length $corner $temp $width]
                 }
             }
         }
@@ -348,12 +466,12 @@ proc empis::sweep::run {kit selection jobs out {report puts}} {
     # decks are written first, so a bad option fails before any run
     set state(decks) {}
     foreach item $selection {
-        lassign $item device length corner temp
-        set name [deck_name $device $length $corner $temp]
+        lassign $item device length corner temp width
+        set name [deck_name $device $length $corner $temp $width]
         set folder [file join $out run $name]
         file delete -force $folder
         file mkdir $folder
-        write_file [file join $folder deck.spice] [deck $kit $device $length $corner $temp]
+        write_file [file join $folder deck.spice] [deck $kit $device $length $corner $temp $width]
         write_file [file join $folder .spiceinit] [spiceinit]
     }
 
@@ -375,8 +493,8 @@ proc empis::sweep::run {kit selection jobs out {report puts}} {
 proc empis::sweep::start_next {} {
     variable state
     set state(queue) [lassign $state(queue) item]
-    lassign $item device length corner temp
-    set name [deck_name $device $length $corner $temp]
+    lassign $item device length corner temp width
+    set name [deck_name $device $length $corner $temp $width]
     set folder [file join $state(out) run $name]
     set command [list sh -c {cd "$1" && exec ngspice -b deck.spice > ngspice.log 2>&1} empis-sweep $folder]
     set channel [open |$command r]
@@ -405,8 +523,8 @@ proc empis::sweep::finish {channel} {
         return
     }
 
-    lassign $state(item,$channel) device length corner temp
-    set name [deck_name $device $length $corner $temp]
+    lassign $state(item,$channel) device length corner temp width
+    set name [deck_name $device $length $corner $temp $width]
     set folder [file join $state(out) run $name]
     set log [file join $folder ngspice.log]
     set seconds [expr {([clock milliseconds] - $state(start,$channel)) / 1000.0}]
@@ -415,8 +533,8 @@ proc empis::sweep::finish {channel} {
         if {$exit_failed} {
             error "ngspice exited with an error ($exit_message)"
         }
-        set text [table_text [read_file $log] $device $length $corner $temp]
-        set path [table_path $state(out) $device $length $corner $temp]
+        set text [table_text [read_file $log] $device $length $corner $temp $width]
+        set path [table_path $state(out) $device $length $corner $temp $width]
         write_file $path $text
         lappend state(written) $path
     } message]
@@ -430,8 +548,12 @@ proc empis::sweep::finish {channel} {
     }
 
     incr state(done)
-    {*}$state(report) [format {[%d/%d] %s L %s um %s %s C %.1f s} \
-        $state(done) $state(total) $device [format_length $length] $corner $temp $seconds]
+    set size "L [format_length $length] um"
+    if {$width ne "" && $width != $empis::sweep::width_um} {
+        append size " W [format_length $width] um"
+    }
+    {*}$state(report) [format {[%d/%d] %s %s %s %s C %.1f s} \
+        $state(done) $state(total) $device $size $corner $temp $seconds]
     if {[llength $state(queue)] > 0} {
         start_next
     } elseif {$state(running) == 0} {

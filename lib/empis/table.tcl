@@ -3,20 +3,23 @@
 namespace eval empis::table {
     variable count 0
     variable axes {vin_v vgs_v vsb_v}
-    variable figures {ron_ohm_um cgg_f_um cgb_f_um ioff_0v7_a_um ioff_1v3_a_um}
-    variable labels {corner temp_c l_um}
+    variable figures {ron_ohm_um cgg_f_um cgb_f_um ioff_0v25_a_um ioff_0v7_a_um ioff_1v3_a_um ioff_1v4_a_um}
+    variable labels {corner temp_c l_um w_um}
 
     # Ron and the leakage move exponentially with VGS in weak inversion, so
     # they are interpolated in their logarithm
-    variable logarithmic {ron_ohm_um ioff_0v7_a_um ioff_1v3_a_um}
+    variable logarithmic {ron_ohm_um ioff_0v25_a_um ioff_0v7_a_um ioff_1v3_a_um ioff_1v4_a_um}
 }
 
 proc empis::table::fail {path message} {
     return -code error -errorcode {EMPIS TABLE} "$path: $message"
 }
 
+# Tcl reads an overflowing figure such as 1e400 as Inf, so the magnitude is
+# checked as well
 proc empis::table::finite {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]}
+    expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]
+        && abs(double($value)) <= 1.7976931348623157e308}
 }
 
 # Load a table and return its handle
@@ -77,8 +80,9 @@ proc empis::table::load {path} {
             if {![info exists table($column)]} {
                 set table($column) $value
             } elseif {$table($column) ne $value} {
+                set earlier $table($column)
                 unset table
-                fail $path "line $line_number: $column is $value, earlier rows have $table($column)"
+                fail $path "line $line_number: $column is $value, earlier rows have $earlier"
             }
         }
         set point {}
@@ -92,7 +96,8 @@ proc empis::table::load {path} {
                 unset table
                 fail $path "line $line_number: $column is $value, which has no logarithm"
             }
-            lappend point [expr {double($value)}]
+            # adding zero turns -0.0 into 0.0, so both spellings are one point
+            lappend point [expr {double($value) + 0.0}]
         }
         set coordinates [lrange $point 0 2]
         if {[info exists seen($coordinates)]} {
@@ -230,12 +235,12 @@ proc empis::table::lookup {handle column vin vgs vsb} {
     return $result
 }
 
-proc empis::table::path {out device length corner temp} {
-    empis::sweep::table_path $out $device $length $corner $temp
+proc empis::table::path {out device length corner temp {width ""}} {
+    empis::sweep::table_path $out $device $length $corner $temp $width
 }
 
 # Load the table of every corner and temperature of one device and length
-proc empis::table::load_set {out device length {corners {}} {temperatures {}}} {
+proc empis::table::load_set {out device length {corners {}} {temperatures {}} {width ""}} {
     if {$corners eq ""} {
         set corners $empis::kit::corners
     }
@@ -245,7 +250,19 @@ proc empis::table::load_set {out device length {corners {}} {temperatures {}}} {
     set handles {}
     foreach corner $corners {
         foreach temp $temperatures {
-            lappend handles [load [path $out $device $length $corner $temp]]
+            set handle [load [path $out $device $length $corner $temp $width]]
+            lappend handles $handle
+            upvar #0 $handle table
+            set expected_width [expr {$width eq "" ? $empis::sweep::width_um : $width}]
+            if {$table(corner) ne $corner || $table(temp_c) != $temp || $table(l_um) != $length
+                    || $table(w_um) != $expected_width} {
+                set message "holds corner $table(corner), temperature $table(temp_c) C, L $table(l_um) um and W $table(w_um) um, not $corner, $temp C, $length um and $expected_width um"
+                set path $table(path)
+                foreach handle $handles {
+                    free $handle
+                }
+                fail $path $message
+            }
         }
     }
     return $handles

@@ -23,8 +23,8 @@ On a fresh machine these two commands do all the set-up and the work:
     make test     # the project's own tests, then signoff run on what was just built
 
 `make` runs the flow for `designs/sampler_0v7` and ends with `signoff run signoff/sampler.toml`.
-`make test` runs `tclsh tests/all.tcl` (its last line counts `N passed, N failed`) and then the same
-sign-off. CI runs `bash .ci/run`, which installs what is missing, calls `make test` and prints the
+`make test` builds the device tables (`make tables`), runs `tclsh tests/all.tcl` (its last line
+counts `N passed, N failed`) and then the same sign-off. CI runs `bash .ci/run`, which installs what is missing, calls `make test` and prints the
 open items of `signoff/pending`.
 
 ## Tools
@@ -36,7 +36,8 @@ open items of `signoff/pending`.
 | xschem | schematics, symbols and testbenches, netlisted in batch mode |
 | Magic | the layout generator and the GDS and LEF writers |
 | netgen, KLayout | LVS and DRC, called by `signoff` |
-| tclsh 8.6 with tcltest | the post-processors and the test suite |
+| tclsh 8.6 with tcltest | Empis itself, the post-processors and the test suite |
+| gnuplot (Debian's gnuplot-nox) | plots of the device tables (`make plots`) |
 
 The kit is sky130A under `$PDK_ROOT`. xschem needs `$HOME/.xschem` to exist, which the Makefile
 creates.
@@ -45,16 +46,27 @@ creates.
 
 | Path | Contents |
 |---|---|
+| `bin/empis`, `lib/empis/` | the Empis command and its Tcl package (`empis sweep` so far) |
 | `designs/sampler_0v7/` | the design point (`design.tcl`) and its committed sizes (`sizes.tcl`) |
 | `xschem/` | `bootstrap_switch` and `sampler` schematics and symbols, `xschemrc` |
 | `xschem/tb/` | the testbenches (`thd`, `boost`, `settle`) |
 | `benches/` | Tcl post-processors that the testbenches call |
 | `layout/sampler.tcl` | Magic generator of the sampler layout |
 | `signoff/` | `sampler.toml`, the locked `sampler.limits.toml` and `pending` |
-| `doc/` | first sizing, design review table |
+| `doc/` | first sizing, device tables, design review table |
 | `tests/` | `tcltest` suite (`all.tcl`), own inputs in `tests/cases/` |
 
 Everything built goes into `build/`, which is never committed.
+
+## Device tables
+
+    tclsh bin/empis sweep                      # every table into build/tables
+    tclsh bin/empis sweep -device nfet_01v8_lvt -l 0.35 -corner fs -temp -40 -out DIR
+    tclsh bin/empis sweep -help
+
+`empis sweep` runs one ngspice deck for each device, length, corner and temperature and writes a
+table of Ron, gate capacitance and leakage per um of width against VGS and body bias. The format,
+and what the tables show, are in `doc/device_tables.md`.
 
 ## Status
 
