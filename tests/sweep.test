@@ -33,7 +33,7 @@ set empis::sweep::vgs_first 0.00
 set empis::sweep::vgs_last 0.10
 set empis::sweep::vgs_step 0.05
 
-set complete [viewFile [file join $cases complete.log]]
+set complete [viewFile [file join $cases complete_log.txt]]
 
 # The complete log with one line replaced. An empty replacement drops the
 # line, and a replacement of several lines adds lines.
