@@ -53,7 +53,8 @@ creates.
 | `benches/` | Tcl post-processors that the testbenches call |
 | `layout/sampler.tcl` | Magic generator of the sampler layout |
 | `signoff/` | `sampler.toml`, the locked `sampler.limits.toml` and `pending` |
-| `doc/` | first sizing, device tables, design review table |
+| `studies/device_tables/` | scripts of the device-table note: data, gnuplot files, direct ngspice runs (`make plots`) |
+| `doc/` | first sizing, device tables (`doc/device_tables.md`, plots in `doc/figures/` from `make figures`), design review table |
 | `tests/` | `tcltest` suite (`all.tcl`), own inputs in `tests/cases/` |
 
 Everything built goes into `build/`, which is never committed.
@@ -62,11 +63,26 @@ Everything built goes into `build/`, which is never committed.
 
     tclsh bin/empis sweep                      # every table into build/tables
     tclsh bin/empis sweep -device nfet_01v8_lvt -l 0.35 -corner fs -temp -40 -out DIR
+    tclsh bin/empis sweep -device pfet_01v8_lvt -l 0.35 -w 0.42 -corner fs -temp 85
     tclsh bin/empis sweep -help
 
 `empis sweep` runs one ngspice deck for each device, length, corner and temperature and writes a
-table of Ron, gate capacitance and leakage per um of width against VGS and body bias. The format,
-and what the tables show, are in `doc/device_tables.md`.
+table of Ron, gate capacitance and leakage per um of width against VGS and body bias, at W = 10 um
+unless `-w` asks for a drawn width. The format, and what the tables show, are in
+`doc/device_tables.md`.
+
+## CI
+
+`.ci/run` installs tcl8.6 and gnuplot-nox where they are missing, makes `$HOME/.xschem`, runs
+`make test`, and prints the sweep time of the device tables, the run time of every bench from the
+sign-off logs and the open items of `signoff/pending`.
+
+A clean clone of commit 78c3f32, run with an empty HOME under `taskset -c 0,1` on an otherwise idle
+8-core machine, took 5338 s (89 minutes), against the 60-minute limit. Of that, the device tables
+took 122 s, the sign-off rows 3261 s and the faults 1848 s. The thd bench dominates: its 16 runs
+sum to 5761 s of run time at two runs at a time, and the cb_quarter_thd fault adds six more. An
+earlier run of commit ba94c6d (the sweep, before its tests and plots) took 5423 s in the same way,
+but with other simulations on the remaining six cores.
 
 ## Status
 

@@ -433,6 +433,11 @@ six cores by `taskset -c 2-7 make tables plots`, the line read:
 
     empis sweep: 120 tables in build/tables, 63.7 s wall, 3.87 core-minutes of ngspice, 6 jobs
 
-so the tables cost about 4 core-minutes, or 2 minutes on a 2-core machine. `make plots` adds its
+so the tables cost about 4 core-minutes. A clean clone run of `.ci/run` held to two cores
+(`taskset -c 0,1`, commit 78c3f32, otherwise idle machine) printed
+
+    empis sweep: 120 tables in build/tables, 122.4 s wall, 3.56 core-minutes of ngspice, 2 jobs
+
+so the tables take about 2 minutes on a 2-core machine. `make plots` adds its
 ten narrow decks, the direct runs and gnuplot, 38 s of wall time in the same run. A deck costs 1.5 s
 to 3 s, most of it the 1161 AC points, each with its own operating point.
