@@ -389,6 +389,17 @@ test table-4.7 {a point outside one table of the set fails} -body {
     empis::table::free $wide
 } -returnCodes error -match glob -result "*/small.tsv: vin_v of 1.0 is outside the grid (0.0 to 0.7)"
 
+test table-4.8 {pick takes the larger and the smaller of two unequal values in either order} -body {
+    list [empis::table::pick largest {a 1.0 b 2.0}] [empis::table::pick largest {b 2.0 a 1.0}] \
+        [empis::table::pick smallest {a 2.0 b 1.0}] [empis::table::pick smallest {b 1.0 a 2.0}]
+} -result {{b 2.0} {b 2.0} {b 1.0} {b 1.0}}
+
+test table-4.9 {pick fails on a garbled value, an odd list, an empty list and a bad sense} -body {
+    lmap case {{largest {a 1.0 b inf}} {largest {a 1.0 b}} {smallest {}} {worst {a 1.0}}} {
+        catch {empis::table::pick {*}$case}
+    }
+} -result {1 1 1 1}
+
 # Table paths and sets
 
 test table-5.1 {table paths} -body {

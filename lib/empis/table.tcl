@@ -268,6 +268,33 @@ proc empis::table::load_set {out device length {corners {}} {temperatures {}} {w
     return $handles
 }
 
+# The pair of a flat list of label value pairs with the largest (or smallest)
+# value, as {label value}. An earlier pair wins a tie.
+proc empis::table::pick {sense pairs} {
+    if {$sense ni {largest smallest}} {
+        error "sense must be largest or smallest, not '$sense'"
+    }
+    if {[llength $pairs] == 0} {
+        error "nothing to choose from"
+    }
+    if {[llength $pairs] % 2} {
+        error "'$pairs' is not a list of label value pairs"
+    }
+    set best ""
+    foreach {label value} $pairs {
+        if {![finite $value]} {
+            error "$label: '$value' is not a number"
+        }
+        if {$best eq ""
+                || ($sense eq "largest" && $value > $best_value)
+                || ($sense eq "smallest" && $value < $best_value)} {
+            set best $label
+            set best_value $value
+        }
+    }
+    list $best $best_value
+}
+
 # The table with the largest (or smallest) value of a column at one point,
 # as {handle value}. The slowest NMOS is the largest ron_ohm_um, the
 # leakiest device the largest ioff. An earlier table wins a tie.
@@ -278,15 +305,9 @@ proc empis::table::worst {handles column sense vin vgs vsb} {
     if {[llength $handles] == 0} {
         error "no tables to choose from"
     }
-    set best ""
+    set pairs {}
     foreach handle $handles {
-        set value [lookup $handle $column $vin $vgs $vsb]
-        if {$best eq ""
-                || ($sense eq "largest" && $value > $best_value)
-                || ($sense eq "smallest" && $value < $best_value)} {
-            set best $handle
-            set best_value $value
-        }
+        lappend pairs $handle [lookup $handle $column $vin $vgs $vsb]
     }
-    list $best $best_value
+    pick $sense $pairs
 }

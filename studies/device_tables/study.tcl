@@ -19,10 +19,7 @@ set auto_path [linsert $auto_path 0 [file join $study::root lib]]
 package require empis
 
 # An overflowing figure such as 1e400 reads as Inf, so the magnitude is checked too
-proc study::number {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]
-        && abs(double($value)) <= 1.7976931348623157e308}
-}
+interp alias {} study::number {} empis::table::finite
 
 # Pick from a flat list of label value pairs the pair with the greatest (or
 # least) value. An earlier pair wins a tie.
@@ -30,25 +27,7 @@ proc study::pick {sense pairs} {
     if {$sense ni {greatest least}} {
         error "sense must be greatest or least, not '$sense'"
     }
-    if {[llength $pairs] == 0} {
-        error "nothing to choose from"
-    }
-    if {[llength $pairs] % 2} {
-        error "'$pairs' is not a list of label value pairs"
-    }
-    set best ""
-    foreach {label value} $pairs {
-        if {![number $value]} {
-            error "$label: '$value' is not a number"
-        }
-        if {$best eq ""
-                || ($sense eq "greatest" && $value > $best_value)
-                || ($sense eq "least" && $value < $best_value)} {
-            set best $label
-            set best_value $value
-        }
-    }
-    list $best $best_value
+    empis::table::pick [dict get {greatest largest least smallest} $sense] $pairs
 }
 
 proc study::greatest {pairs} {
