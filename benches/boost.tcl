@@ -9,6 +9,16 @@ proc edge {name times values level direction from to period} {
     return $time
 }
 
+# A switch taken as off at from must not turn on again before to.
+proc stays_off {name times values level from to period} {
+    set again [wrdata::crossing $times $values $level rise $from $to]
+    if {$again ne ""} {
+        wrdata::fail [format "%s turns on again at %.3f ns in period %d, %.3f ns before %s" \
+            [lindex $name 0] [expr {($again - $period * $wrdata::period) * 1e9}] $period \
+            [expr {($to - $again) * 1e9}] [lindex $name 1]]
+    }
+}
+
 wrdata::main {
     set columns {time ph1 ph2 gb vcm inp inn gp gn cbtp cbtn tgc rchp rchn ivdd}
     set period $wrdata::period
@@ -40,22 +50,30 @@ wrdata::main {
     }
     set stop [expr {min($stop, $end)}]
 
-    # supply current
-    set charge [wrdata::integral $time $ivdd $start $stop]
-    set iavg [expr {-1e6 * $charge / ($stop - $start)}]
+    # supply current: charge pushed back into VDD is not credited to iavg
+    set drawn [lmap value $ivdd {expr {-$value}}]
+    set iavg [expr {1e6 * [wrdata::positive_integral $time $drawn $start $stop] / ($stop - $start)}]
+    set iavg_net [expr {1e6 * [wrdata::integral $time $drawn $start $stop] / ($stop - $start)}]
 
     # gate-source voltages
     set vgs(p) [lmap gate $gp source $inp {expr {$gate - $source}}]
     set vgs(n) [lmap gate $gn source $inn {expr {$gate - $source}}]
     set bottom [lmap gate $gb source $vcm {expr {$gate - $source}}]
-    set connect(p) [lmap top $cbtp gate $tgc {expr {$top - $gate}}]
-    set connect(n) [lmap top $cbtn gate $tgc {expr {$top - $gate}}]
+    # Cb reaches the gate through the connect PMOS or the helper NMOS, whichever
+    # conducts first; each source is the higher or lower of its two terminals
+    foreach half {p n} top [list $cbtp $cbtn] gate [list $gp $gn] {
+        set connect($half) [lmap t $top g $gate c $tgc {expr {max($t, $g) - $c}}]
+        set helper($half) [lmap t $top g $gate b $gb {expr {$b - min($t, $g)}}]
+    }
     set recharge(p) $rchp
     set recharge(n) $rchn
 
     set vgs_min Inf
     set order Inf
     set order_from ""
+    foreach name {bottom_main main_ph2 main_recharge recharge_connect} {
+        set least($name) Inf
+    }
     for {set k $first_period} {$k <= $last_period} {incr k} {
         set begin [expr {$k * $period}]
         set finish [expr {($k + 1) * $period}]
@@ -65,6 +83,7 @@ wrdata::main {
         set ph1_fall [edge "PH1 falling edge" $time $ph1 $half_vdd fall $begin $finish $k]
         set ph2_rise [edge "PH2 rising edge" $time $ph2 $half_vdd rise $ph1_fall $finish $k]
         set bottom_off [edge "bottom-plate switch off" $time $bottom $threshold fall $ph1_fall $finish $k]
+        stays_off {"bottom-plate switch" "PH2"} $time $bottom $threshold $bottom_off $ph2_rise $k
         set probe [expr {$ph1_fall - 2e-9}]
         foreach half {p n} {
             set vgs_end [wrdata::value_at $time $vgs($half) $probe]
@@ -76,6 +95,7 @@ wrdata::main {
             } else {
                 set main_off [edge "$half main switch off" $time $vgs($half) $threshold fall $ph1_fall $finish $k]
             }
+            stays_off [list "$half main switch" PH2] $time $vgs($half) $threshold $main_off $ph2_rise $k
             set recharge_on [edge "$half recharge on" $time $recharge($half) $threshold rise $ph1_fall $finish $k]
             lappend margins \
                 bottom_main $half [expr {$main_off - $bottom_off}] \
@@ -89,12 +109,25 @@ wrdata::main {
         foreach half {p n} {
             set recharge_off [edge "$half recharge off" $time $recharge($half) $threshold fall \
                 $ph2_fall [expr {$begin + $period / 2}] $k]
-            set connect_on [edge "$half Cb connection to the gate" $time $connect($half) $threshold rise \
-                $ph2_fall [expr {$begin + $period / 2}] $k]
+            stays_off [list "$half recharge switch" "the PH1 falling edge"] $time $recharge($half) $threshold \
+                $recharge_off $ph1_fall $k
+            set joins {}
+            foreach path {connect helper} {
+                set on [wrdata::crossing $time [set ${path}($half)] $threshold rise \
+                    $ph2_fall [expr {$begin + $period / 2}]]
+                if {$on ne ""} {
+                    lappend joins $on
+                }
+            }
+            if {[llength $joins] == 0} {
+                wrdata::fail "$half Cb connection to the gate not found in period $k"
+            }
+            set connect_on [tcl::mathfunc::min {*}$joins]
             lappend margins recharge_connect $half [expr {$connect_on - $recharge_off}]
         }
 
         foreach {name half margin} $margins {
+            set least($name) [expr {min($least($name), $margin)}]
             if {$margin < $order} {
                 set order $margin
                 set order_from "order_ns is the $name margin of the $half half in period $k"
@@ -102,5 +135,7 @@ wrdata::main {
         }
     }
 
-    list iavg_ua $iavg vgs_min_v $vgs_min order_ns [expr {$order * 1e9}] # $order_from
+    set each [join [lmap name [lsort [array names least]] {format "%s %.3f" $name [expr {$least($name) * 1e9}]}] ", "]
+    list iavg_ua $iavg iavg_net_ua $iavg_net vgs_min_v $vgs_min order_ns [expr {$order * 1e9}] \
+        # $order_from # "least margins in ns: $each"
 }

@@ -259,6 +259,37 @@ proc wrdata::integral {times values from to} {
     return [expr {$total + 0.5 * ($v0 + $v1) * ($to - $t0)}]
 }
 
+# Integral of the positive part of values over [from, to], exact for the
+# piecewise-linear record
+proc wrdata::positive_integral {times values from to} {
+    set total 0.0
+    set t0 $from
+    set v0 [value_at $times $values $from]
+    set index [first_index $times $from]
+    set points [concat [lrange $times $index end] $to]
+    set levels [concat [lrange $values $index end] [value_at $times $values $to]]
+    foreach t1 $points v1 $levels {
+        if {$t1 > $to} {
+            set t1 $to
+            set v1 [value_at $times $values $to]
+        }
+        if {$t1 > $t0} {
+            if {$v0 >= 0 && $v1 >= 0} {
+                set total [expr {$total + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+            } elseif {$v0 > 0 || $v1 > 0} {
+                set high [expr {max($v0, $v1)}]
+                set total [expr {$total + 0.5 * $high * $high / abs($v1 - $v0) * ($t1 - $t0)}]
+            }
+        }
+        if {$t1 >= $to} {
+            break
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $total
+}
+
 # Power |X(k)|^2 of bins 0..N/2 of the DFT of a real record, N a power of two
 proc wrdata::power_spectrum {samples} {
     set count [llength $samples]

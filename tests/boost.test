@@ -139,4 +139,59 @@ test boost-6.8 {a SIGNOFF_VDD that is not a number fails} -setup {
     unset env(SIGNOFF_VDD)
 } -result {1 {} 1}
 
+test boost-7.1 {the helper NMOS joins Cb to the gate first: its margin is read} -body {
+    order [run_bench boost.tcl [boost_record order.dat {helper 1.5 connect_p 3.0 connect_n 3.0} \
+        {61 {recharge_off_n 250.3}}]]
+} -result {1.200 recharge_connect n 62}
+
+test boost-7.2 {the connect PMOS joins Cb to the gate first: its margin is read} -body {
+    order [run_bench boost.tcl [boost_record order.dat {helper 3.0 connect_p 1.5 connect_n 1.5} \
+        {61 {recharge_off_n 250.3}}]]
+} -result {1.200 recharge_connect n 62}
+
+test boost-7.3 {the helper path is taken per half, here in the P half} -body {
+    order [run_bench boost.tcl [boost_record order.dat {helper 1.6 connect_p 3.0 connect_n 1.4} \
+        {61 {recharge_off_p 250.3 recharge_off_n 250.3}}]]
+} -result {1.100 recharge_connect n 62}
+
+test boost-7.4 {the same record with the halves swapped reads the N half} -body {
+    order [run_bench boost.tcl [boost_record order.dat {helper 1.6 connect_p 1.4 connect_n 3.0} \
+        {61 {recharge_off_p 250.3 recharge_off_n 250.3}}]]
+} -result {1.100 recharge_connect p 62}
+
+test boost-7.5 {a main switch that turns on again just before PH2 fails} -body {
+    refused [run_bench boost.tcl [boost_record again.dat {} {40 {again_n 125.4}}]] \
+        {n main switch turns on again at 125.375 ns in period 40}
+} -result {1 {} 1}
+
+test boost-7.6 {a main switch that turns on again just after PH2 is not an order failure} -body {
+    figure [run_bench boost.tcl [boost_record again.dat {} {40 {again_n 125.6}}]] order_ns
+} -result 2
+
+test boost-7.7 {a bottom-plate switch that turns on again before PH2 fails} -body {
+    refused [run_bench boost.tcl [boost_record again.dat {} {40 {again_bottom 121.0}}]] \
+        {bottom-plate switch turns on again .* in period 40}
+} -result {1 {} 1}
+
+test boost-7.8 {a recharge switch that turns on again during track fails} -body {
+    refused [run_bench boost.tcl [boost_record again.dat {} {40 {again_rp 300.0}}]] \
+        {p recharge switch turns on again .* in period 41}
+} -result {1 {} 1}
+
+test boost-8.1 {current pushed back into VDD is not credited, and the net figure is printed beside} -body {
+    set result [run_bench boost.tcl [boost_record back.dat {back 5e-6}]]
+    list [close_to [figure $result iavg_ua] 2.0 1e-6] [close_to [figure $result iavg_net_ua] 1.8 1e-6]
+} -result {1 1}
+
+test boost-8.2 {with no current pushed back the two figures agree} -body {
+    set result [run_bench boost.tcl [boost_record square.dat]]
+    expr {[figure $result iavg_ua] == [figure $result iavg_net_ua]}
+} -result 1
+
+test boost-8.3 {the drawn part of a segment that crosses zero, by hand: a 1 A triangle} -body {
+    source [file join $root benches wrdata.tcl]
+    list [wrdata::positive_integral {0 1 2} {-1 1 -1} 0 2] [wrdata::positive_integral {0 1 2} {1 -1 1} 0 2] \
+        [wrdata::positive_integral {0 1 2} {1 -1 1} 0.5 1.5] [wrdata::integral {0 1 2} {-1 1 -1} 0 2]
+} -result {0.5 0.5 0.0 0.0}
+
 finish

@@ -135,12 +135,16 @@ proc pwl {points times} {
 # period and land exactly on a row, so each crossing reads back exactly.
 # The settings keys are vgs_p vgs_n bottom_off main_off_p main_off_n
 # recharge_on_p recharge_on_n recharge_off_p recharge_off_n connect_p
-# connect_n current duty. The changes {period {key value ...} ...} apply to
-# single periods.
+# connect_n helper current duty back. helper is where GB takes the helper
+# NMOS of both halves across 0.4 V, back a current pushed into VDD from 200 ns
+# to 210 ns, and again_bottom, again_p, again_n, again_rp and again_rn, where
+# set, the times at which a switch turns on again for 0.3 ns. The changes
+# {period {key value ...} ...} apply to single periods.
 proc boost_record {name {settings {}} {changes {}} {fill 10.0}} {
     set base [dict create vgs_p 0.65 vgs_n 0.65 bottom_off 117.0 main_off_p 119.0 main_off_n 119.0 \
         recharge_on_p 128.0 recharge_on_n 128.0 recharge_off_p 243.0 recharge_off_n 243.0 \
-        connect_p 2.0 connect_n 2.0 current 8e-6 duty 62.5]
+        connect_p 2.0 connect_n 2.0 helper 4.0 current 8e-6 duty 62.5 back 0.0 \
+        again_bottom {} again_p {} again_n {} again_rp {} again_rn {}]
     set base [dict merge $base $settings]
     set vdd 0.7
     set periods 80
@@ -157,8 +161,14 @@ proc boost_record {name {settings {}} {changes {}} {fill 10.0}} {
         lappend wave(ph1) {*}[list [{*}$at 0] 0 [{*}$at 1] $vdd [{*}$at 115] $vdd [{*}$at 116] 0]
         lappend wave(ph2) {*}[list [{*}$at 125] 0 [{*}$at 126] $vdd [{*}$at 240] $vdd [{*}$at 241] 0]
         lappend wave(tgc) {*}[list [{*}$at 0.2] 0.7 [{*}$at 0.8] 0.0 [{*}$at 116] 0.0 [{*}$at 116.6] 0.7]
-        lappend wave(bottom) {*}[list [{*}$at 1] -0.35 [{*}$at 1.5] 1.0 \
-            [{*}$at [expr {$bottom_off - 0.2}]] 1.0 [{*}$at $bottom_off] 0.4 [{*}$at [expr {$bottom_off + 0.3}]] -0.35]
+        # Before Cb is connected the lower helper terminal is CBT at -0.3 V, so
+        # the helper crosses 0.4 V where GB passes 0.1 V.
+        lappend wave(bottom) {*}[list [{*}$at [expr {$helper - 0.4}]] -1.05 [{*}$at $helper] -0.25 \
+            [{*}$at [expr {$helper + 0.3}]] 1.0 \
+            [{*}$at [expr {$bottom_off - 0.2}]] 1.0 [{*}$at $bottom_off] 0.4 [{*}$at [expr {$bottom_off + 0.3}]] -1.05]
+        if {$again_bottom ne ""} {
+            lappend wave(bottom) {*}[pulse $at $again_bottom -1.05 0.5]
+        }
         foreach half {p n} {
             set connect [set connect_$half]
             set main_off [set main_off_$half]
@@ -166,14 +176,24 @@ proc boost_record {name {settings {}} {changes {}} {fill 10.0}} {
             lappend wave(c$half) {*}[list [{*}$at [expr {$connect - 0.3}]] -0.3 [{*}$at $connect] 0.4 \
                 [{*}$at [expr {$connect + 0.2}]] 1.0 [{*}$at 116.6] 1.0 [{*}$at 117.2] -0.3]
             lappend wave(d$half) {*}[list [{*}$at [expr {$connect + 0.3}]] -0.3 [{*}$at [expr {$connect + 1.0}]] $vgs \
-                [{*}$at [expr {$main_off - 0.2}]] $vgs [{*}$at $main_off] 0.4 [{*}$at [expr {$main_off + 0.3}]] -0.3]
+                [{*}$at [expr {$main_off - 0.2}]] $vgs [{*}$at $main_off] [expr {min($vgs, 0.4)}] \
+                [{*}$at [expr {$main_off + 0.3}]] -0.3]
+            if {[set again_$half] ne ""} {
+                lappend wave(d$half) {*}[pulse $at [set again_$half] -0.3 0.5]
+            }
             set on [set recharge_on_$half]
             set off [set recharge_off_$half]
             lappend wave(r$half) {*}[list [{*}$at [expr {$on - 0.3}]] 0.0 [{*}$at $on] 0.4 [{*}$at [expr {$on + 0.2}]] 1.4 \
                 [{*}$at [expr {$off - 0.2}]] 1.4 [{*}$at $off] 0.4 [{*}$at [expr {$off + 0.3}]] 0.0]
+            if {[set again_r$half] ne ""} {
+                lappend wave(r$half) {*}[pulse $at [set again_r$half] 0.0 0.5]
+            }
         }
         lappend wave(ivdd) {*}[list [{*}$at 0] 0.0 [{*}$at 0.01] [expr {-$current}] \
             [{*}$at $duty] [expr {-$current}] [{*}$at [expr {$duty + 0.01}]] 0.0]
+        if {$back != 0.0} {
+            lappend wave(ivdd) {*}[list [{*}$at 200] 0.0 [{*}$at 200.01] $back [{*}$at 210] $back [{*}$at 210.01] 0.0]
+        }
         for {set offset 0.0} {$offset < 250.0} {set offset [expr {$offset + $fill}]} {
             lappend times [{*}$at $offset]
         }
@@ -194,7 +214,7 @@ proc boost_record {name {settings {}} {changes {}} {fill 10.0}} {
     set inn [lmap value $inp {expr {0.7 - $value}}]
     set tgc [pwl $wave(tgc) $times]
     set columns [dict create time $times ph1 [pwl $wave(ph1) $times] ph2 [pwl $wave(ph2) $times] \
-        gb [lmap value [pwl $wave(bottom) $times] {expr {0.35 + $value}}] \
+        gb [lmap value [pwl [lsort -stride 2 -real $wave(bottom)] $times] {expr {0.35 + $value}}] \
         vcm [lrepeat [llength $times] 0.35] inp $inp inn $inn \
         gp [lmap value [pwl $wave(dp) $times] source $inp {expr {$source + $value}}] \
         gn [lmap value [pwl $wave(dn) $times] source $inn {expr {$source + $value}}] \
@@ -202,6 +222,12 @@ proc boost_record {name {settings {}} {changes {}} {fill 10.0}} {
         cbtn [lmap value [pwl $wave(cn) $times] gate $tgc {expr {$gate + $value}}] \
         tgc $tgc rchp [pwl $wave(rp) $times] rchn [pwl $wave(rn) $times] ivdd [pwl $wave(ivdd) $times]]
     return [write_columns $name $columns]
+}
+
+# A 0.3 ns excursion from low to high and back, at offset ns into the period
+proc pulse {at offset low high} {
+    list [{*}$at [expr {$offset - 0.2}]] $low [{*}$at $offset] $high [{*}$at [expr {$offset + 0.1}]] $high \
+        [{*}$at [expr {$offset + 0.3}]] $low
 }
 
 proc write_columns {name columns} {
