@@ -42,7 +42,7 @@ build/benches/%.spice: xschem/tb/%.sch $(SIZES) xschem/xschemrc xschem/sampler.s
 	$(XSCHEM) --tcl 'set undo_type memory; source $(SIZES)' -o $(dir $@) -N $(notdir $@) $<
 	@if grep -n -e tcleval $@; then echo "$@: a value was not evaluated" >&2; rm -f $@; exit 1; fi
 
-$(GDS) $(LEF): $(SIZES) layout/sampler.tcl
+$(GDS) $(LEF) &: $(SIZES) layout/sampler.tcl
 	mkdir -p build/layout build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl < /dev/null
 	test -s $(GDS) && test -s $(LEF)
