@@ -16,7 +16,7 @@ array set ::rule {
     well_gap   1.3
     pitch      0.50
     track      0.32
-    wmax       3.0
+    wmax       5.0
     cap_gap    1.2
     stack_drop 2.3
 }
@@ -439,18 +439,18 @@ proc center_n {} {
 proc center_p {} {
     list \
         [list p [size inv4_p_w] 0.35 auto PH1DB GB VDD 0] \
-        [list p [size inv3_p_w] 0.35 auto PH2B PH2 VDD 0] \
-        [list p [size nand_p_w] 0.35 auto TGC PH1 VDD 0] \
-        [list p [size nand_p_w] 0.35 auto TGC CDB VDD 0] \
-        [list p [size inv1_p_w] 0.35 auto P1B PH1 VDD 0] \
-        [list p [size inv2_p_w] 0.35 auto CDB P1B VDD 0] \
-        [list p [size inv7_p_w] 0.35 auto P1B2 PH1 VDD 0]
+        [list p [size inv3_p_w] [size inv3_p_l] auto PH2B PH2 VDD 0] \
+        [list p [size nand_p_w] [size nand_p_l] auto TGC PH1 VDD 0] \
+        [list p [size nand_keeper_w] [size nand_keeper_l] auto TGC CDB VDD 0] \
+        [list p [size inv1_p_w] [size inv1_p_l] auto P1B PH1 VDD 0] \
+        [list p [size inv2_p_w] [size inv2_p_l] auto CDB P1B VDD 0] \
+        [list p [size inv7_p_w] [size inv7_p_l] auto P1B2 PH1 VDD 0]
 }
 
 proc doubler_p {} {
     list \
-        [list p [size doubler_clamp_w] 1 auto CDT GB VDD 0] \
-        [list p [size doubler_up_w] 1 auto GB P1B CDT 0]
+        [list p [size doubler_clamp_w] [size doubler_clamp_l] auto CDT GB VDD 0] \
+        [list p [size doubler_up_w] [size doubler_up_l] auto GB P1B CDT 0]
 }
 
 # Pairs of half nets, routed on shared tracks so that the halves stay mirror images

@@ -130,7 +130,7 @@ C {iopin.sym} -500 -320 0 0 {name=p8 lab=SP}
 C {iopin.sym} -500 -280 0 0 {name=p9 lab=SN}
 C {iopin.sym} -500 -240 0 0 {name=p10 lab=BP}
 C {iopin.sym} -500 -200 0 0 {name=p11 lab=BN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=INV1_P W="tcleval($::size(inv1_p_w))" L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=INV1_P W="tcleval($::size(inv1_p_w))" L="tcleval($::size(inv1_p_l))" nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -540 0 1 {name=l12 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} -60 -600 0 0 {name=l13 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 20 -660 0 1 {name=l14 sig_type=std_logic lab=VDD}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 20 -390 0 1 {name=l16 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} -60 -330 0 0 {name=l17 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 20 -270 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -330 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=INV2_P W="tcleval($::size(inv2_p_w))" L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=INV2_P W="tcleval($::size(inv2_p_w))" L="tcleval($::size(inv2_p_l))" nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -540 0 1 {name=l20 sig_type=std_logic lab=CDB}
 C {lab_pin.sym} 340 -600 0 0 {name=l21 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 420 -660 0 1 {name=l22 sig_type=std_logic lab=VDD}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 420 -390 0 1 {name=l24 sig_type=std_logic lab=CDB}
 C {lab_pin.sym} 340 -330 0 0 {name=l25 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 420 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -330 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=INV3_P W="tcleval($::size(inv3_p_w))" L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=INV3_P W="tcleval($::size(inv3_p_w))" L="tcleval($::size(inv3_p_l))" nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -540 0 1 {name=l28 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 740 -600 0 0 {name=l29 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 820 -660 0 1 {name=l30 sig_type=std_logic lab=VDD}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 820 -390 0 1 {name=l32 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 740 -330 0 0 {name=l33 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 820 -270 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -330 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=INV7_P W="tcleval($::size(inv7_p_w))" L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=INV7_P W="tcleval($::size(inv7_p_w))" L="tcleval($::size(inv7_p_l))" nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -540 0 1 {name=l36 sig_type=std_logic lab=P1B2}
 C {lab_pin.sym} 1140 -600 0 0 {name=l37 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 1220 -660 0 1 {name=l38 sig_type=std_logic lab=VDD}
@@ -170,12 +170,12 @@ C {lab_pin.sym} 1220 -390 0 1 {name=l40 sig_type=std_logic lab=P1B2}
 C {lab_pin.sym} 1140 -330 0 0 {name=l41 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 1220 -270 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 -330 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=NANDP1 W="tcleval($::size(nand_p_w))" L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=NANDP1 W="tcleval($::size(nand_p_w))" L="tcleval($::size(nand_p_l))" nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -540 0 1 {name=l44 sig_type=std_logic lab=TGC}
 C {lab_pin.sym} 1540 -600 0 0 {name=l45 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 1620 -660 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 -600 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -600 0 0 {name=NANDP2 W="tcleval($::size(nand_p_w))" L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -600 0 0 {name=NANDP2 W="tcleval($::size(nand_keeper_w))" L="tcleval($::size(nand_keeper_l))" nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -540 0 1 {name=l48 sig_type=std_logic lab=TGC}
 C {lab_pin.sym} 1940 -600 0 0 {name=l49 sig_type=std_logic lab=CDB}
 C {lab_pin.sym} 2020 -660 0 1 {name=l50 sig_type=std_logic lab=VDD}
@@ -203,12 +203,12 @@ C {lab_pin.sym} 920 270 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CD W="tcleval($::size(unit_w))" L="tcleval($::size(unit_w))" MF="tcleval($::size(cd_units))" model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 540 0 1 {name=l60 sig_type=std_logic lab=CDT}
 C {lab_pin.sym} 0 660 0 1 {name=l61 sig_type=std_logic lab=CDB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=DCLAMP W="tcleval($::size(doubler_clamp_w))" L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=DCLAMP W="tcleval($::size(doubler_clamp_w))" L="tcleval($::size(doubler_clamp_l))" nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 660 0 1 {name=l62 sig_type=std_logic lab=CDT}
 C {lab_pin.sym} 340 600 0 0 {name=l63 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 420 540 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 600 0 1 {name=l65 sig_type=std_logic lab=CDT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=DUP W="tcleval($::size(doubler_up_w))" L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=DUP W="tcleval($::size(doubler_up_w))" L="tcleval($::size(doubler_up_l))" nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 660 0 1 {name=l66 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 740 600 0 0 {name=l67 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 820 540 0 1 {name=l68 sig_type=std_logic lab=CDT}
