@@ -9,14 +9,14 @@ proc edge {name times values level direction from to period} {
     return $time
 }
 
-# A switch taken as off at from must not turn on again before to.
-proc stays_off {name times values level from to period} {
+# A switch taken as off at from must stay off until to. Where it turns on again
+# the order is broken, and the margin is minus the time from then to the edge.
+proc stays_off {times values level from to} {
     set again [wrdata::crossing $times $values $level rise $from $to]
-    if {$again ne ""} {
-        wrdata::fail [format "%s turns on again at %.3f ns in period %d, %.3f ns before %s" \
-            [lindex $name 0] [expr {($again - $period * $wrdata::period) * 1e9}] $period \
-            [expr {($to - $again) * 1e9}] [lindex $name 1]]
+    if {$again eq ""} {
+        return ""
     }
+    expr {$again - $to}
 }
 
 wrdata::main {
@@ -83,7 +83,10 @@ wrdata::main {
         set ph1_fall [edge "PH1 falling edge" $time $ph1 $half_vdd fall $begin $finish $k]
         set ph2_rise [edge "PH2 rising edge" $time $ph2 $half_vdd rise $ph1_fall $finish $k]
         set bottom_off [edge "bottom-plate switch off" $time $bottom $threshold fall $ph1_fall $finish $k]
-        stays_off {"bottom-plate switch" "PH2"} $time $bottom $threshold $bottom_off $ph2_rise $k
+        set again [stays_off $time $bottom $threshold $bottom_off $ph2_rise]
+        if {$again ne ""} {
+            lappend margins bottom_again both $again
+        }
         set probe [expr {$ph1_fall - 2e-9}]
         foreach half {p n} {
             set vgs_end [wrdata::value_at $time $vgs($half) $probe]
@@ -95,7 +98,10 @@ wrdata::main {
             } else {
                 set main_off [edge "$half main switch off" $time $vgs($half) $threshold fall $ph1_fall $finish $k]
             }
-            stays_off [list "$half main switch" PH2] $time $vgs($half) $threshold $main_off $ph2_rise $k
+            set again [stays_off $time $vgs($half) $threshold $main_off $ph2_rise]
+            if {$again ne ""} {
+                lappend margins main_again $half $again
+            }
             set recharge_on [edge "$half recharge on" $time $recharge($half) $threshold rise $ph1_fall $finish $k]
             lappend margins \
                 bottom_main $half [expr {$main_off - $bottom_off}] \
@@ -109,8 +115,10 @@ wrdata::main {
         foreach half {p n} {
             set recharge_off [edge "$half recharge off" $time $recharge($half) $threshold fall \
                 $ph2_fall [expr {$begin + $period / 2}] $k]
-            stays_off [list "$half recharge switch" "the PH1 falling edge"] $time $recharge($half) $threshold \
-                $recharge_off $ph1_fall $k
+            set again [stays_off $time $recharge($half) $threshold $recharge_off $ph1_fall]
+            if {$again ne ""} {
+                lappend margins recharge_again $half $again
+            }
             set joins {}
             foreach path {connect helper} {
                 set on [wrdata::crossing $time [set ${path}($half)] $threshold rise \
@@ -127,6 +135,9 @@ wrdata::main {
         }
 
         foreach {name half margin} $margins {
+            if {![info exists least($name)]} {
+                set least($name) Inf
+            }
             set least($name) [expr {min($least($name), $margin)}]
             if {$margin < $order} {
                 set order $margin

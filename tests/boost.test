@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] records.tcl]
 
 # order_ns and the margin, half and period named on its comment line
 proc order {result} {
-    if {![regexp -line {^# order_ns is the (\w+) margin of the (\w) half in period (\d+)$} \
+    if {![regexp -line {^# order_ns is the (\w+) margin of the (\w+) half in period (\d+)$} \
             [lindex $result 1] -> margin half k]} {
         error "no order comment in: [lindex $result 1]"
     }
@@ -159,24 +159,26 @@ test boost-7.4 {the same record with the halves swapped reads the N half} -body 
         {61 {recharge_off_p 250.3 recharge_off_n 250.3}}]]
 } -result {1.100 recharge_connect p 62}
 
-test boost-7.5 {a main switch that turns on again just before PH2 fails} -body {
-    refused [run_bench boost.tcl [boost_record again.dat {} {40 {again_n 125.4}}]] \
-        {n main switch turns on again at 125.375 ns in period 40}
-} -result {1 {} 1}
+test boost-7.5 {a main switch that turns on again just before PH2 fails the order by the time to PH2} -body {
+    order [run_bench boost.tcl [boost_record again.dat {} {40 {again_n 125.4}}]]
+} -result {-0.125 main_again n 40}
 
 test boost-7.6 {a main switch that turns on again just after PH2 is not an order failure} -body {
     figure [run_bench boost.tcl [boost_record again.dat {} {40 {again_n 125.6}}]] order_ns
 } -result 2
 
-test boost-7.7 {a bottom-plate switch that turns on again before PH2 fails} -body {
-    refused [run_bench boost.tcl [boost_record again.dat {} {40 {again_bottom 121.0}}]] \
-        {bottom-plate switch turns on again .* in period 40}
-} -result {1 {} 1}
+test boost-7.7 {a bottom-plate switch that turns on again before PH2 fails the order} -body {
+    order [run_bench boost.tcl [boost_record again.dat {} {40 {again_bottom 121.0}}]]
+} -result {-4.513 bottom_again both 40}
 
-test boost-7.8 {a recharge switch that turns on again during track fails} -body {
-    refused [run_bench boost.tcl [boost_record again.dat {} {40 {again_rp 300.0}}]] \
-        {p recharge switch turns on again .* in period 41}
-} -result {1 {} 1}
+test boost-7.8 {a recharge switch that turns on again during track fails the order} -body {
+    order [run_bench boost.tcl [boost_record again.dat {} {40 {again_rp 300.0}}]]
+} -result {-65.540 recharge_again p 41}
+
+test boost-7.9 {a switch that turns on again still leaves the current and VGS figures} -body {
+    set result [run_bench boost.tcl [boost_record again.dat {vgs_p 0.5} {40 {again_n 122.0}}]]
+    list [close_to [figure $result iavg_ua] 2.0 1e-6] [figure $result vgs_min_v] [lindex [order $result] 1]
+} -result {1 0.5 main_again}
 
 test boost-8.1 {current pushed back into VDD is not credited, and the net figure is printed beside} -body {
     set result [run_bench boost.tcl [boost_record back.dat {back 5e-6}]]
