@@ -67,8 +67,10 @@ the row says so, and the step is on the pending list (``signoff/pending``).
        Cb by about 0.3 V in one track phase.
      - serious
      - Every PMOS with a terminal on a boosted node (connect switch, hold clamp, doubler clamp and
-       pull-up) has L = 1 µm. fs_hot is a signed-off corner.
-     - boost bench at fs_hot. The device tables carry the leakage at 0.25 V, 0.7 V, 1.3 V and
+       pull-up) has L = 0.5 µm, which leaks about 23 nA/µm at fs and 85 °C with 0.7 V across, 8.5
+       times less than at 0.35 µm. The first sizing had L = 1 µm; the boost-network repair
+       shortened them (cases B-1 to B-4 below). fs_hot is a signed-off corner.
+     - boost bench at fs_hot (``boost_vgs`` 0.610 V, ``boost_current`` 4.72 µA on commit 692f946). The device tables carry the leakage at 0.25 V, 0.7 V, 1.3 V and
        1.4 V across the channel. ``tests/tables.test`` holds the PMOS leakage at fs and 85 °C
        against direct operating points (tables-6.4, tables-6.5) and the leakage of a 0.42 µm
        device (tables-10.2).
@@ -188,3 +190,102 @@ errs by at most 4.2 %) and reported the four cases below.
        85 °C, Vin 0.1 V, top plate 0.35 V) for nfet_03v3_nvt and nfet_01v8_lvt and the 1.4 V
        column within 5 % of direct runs, with the top plate taken as source and the 0.7 V column
        shown to miss.
+
+Cases from the review of the boost-network repair
+-------------------------------------------------
+
+The boost network was changed to meet the boost_current row (``doc/boost_network.md``). Four PMOS
+on boosted nodes now use L = 0.5 µm where the plan asked for 1 µm or more, and several drivers
+were resized. The change was reviewed twice from the request and the plan alone, with
+schematic-level ngspice runs at the worst corners. The first review was given an early form of
+the change (clamp, connect PMOS, NAND, INV2_P at 5/0.5, 5 µm fingers) and, by an error in the
+hand-over, a netlist of the present block that carried the sizes of attempt A1 rather than the
+landed ones. Its current figures for the present block (3.90 µA at fs and 85 °C on a schematic
+with estimated wiring) are therefore not those of the landed block. The second review was given
+the landed and the final netlists.
+
+The first review found the clamp droop (15 mV at fs, 85 °C, 0.6 V input, against 0.064 V of
+margin to the boost_vgs row), the turn-off of the clamp and connect PMOS, the Cb recharge at sf
+and ss, −40 °C, the peak terminal voltages (1.37 V at most) and the quarter-Cb fault to hold, and
+reported the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - INV2_P at 5/0.5 µm delays the start of track at sf and −40 °C: CDB crosses mid-swing at
+       33.8 ns instead of 4.4 ns and the gate is boosted only about 60 ns into the track phase,
+       leaving half the settling time.
+     - serious
+     - Not built. INV2_P is 4/0.4 µm. On the extracted layout the 5/0.5 form read 0.0132 % of
+       settling at sf_cold (attempt A6).
+     - settle bench at sf_cold (``settling``), attempt A6 in ``doc/boost_network.md``
+   * - B-2
+     - The early form saves about 0.74 µA at fs and 85 °C, short of the 1.5 µA that the row
+       needs.
+     - serious
+     - The doubler clamp and pull-up go to L = 0.5 µm, INV7_P to 5/0.4 µm and INV2_P to 4/0.4 µm,
+       and INV1_P to 9 µm to keep the order at sf_cold. The extracted layout then draws 4.72 µA at
+       fs_hot (attempt A13).
+     - boost bench at fs_hot (``boost_current``)
+   * - B-3
+     - Wider PMOS fingers drive 21 % less per µm at sf and −40 °C and 14 % less at ss and −40 °C
+       (2.67 µm against 5 µm), so the 5 µm limit slows the end-of-track chain where it is slowest.
+     - minor
+     - Kept for the leakage it saves (0.44 µA at fs_hot, A4 against A5). INV1_P is 9 µm instead
+       of 8 µm to win the time back.
+     - boost bench at sf_cold (``phase_order``, 1.21 ns in A13)
+   * - B-4
+     - With 0.2 V thresholds the main switch of the present block turns off 2.7 ns after PH2
+       reaches VDD/2 at sf and −40 °C, and with 0.5 V thresholds the bottom-plate margin at ff and
+       85 °C is 0.88 ns.
+     - minor
+     - None. The specification takes each switch at 0.4 V, where the extracted layout reads
+       1.21 ns at sf_cold and 1.26 ns at ff_hot (A13).
+     - boost bench at every corner (``phase_order``)
+
+The second review found the clamp droop (14.3 mV at fs and 85 °C, 0.6 V input, ending track at
+0.631 V), the droop of CDT through the doubler clamp (15.7 mV, GB still 1.21 V), GB at sf and ss,
+−40 °C (1.27 V, higher than before), the main switch off before PH2 at sf and −40 °C (3.4 ns on
+its schematic), the recharge path off before Cb reaches the gate, start-up from VDD = 0 and the
+peak terminal voltages (1.57 V on the discharge device, 1.39 V on the connect PMOS) to hold, and
+reported the cases below. Its current estimate for the changed block on the extracted layout
+(about 5.3 µA, scaled from a schematic figure) is not borne out: the extracted layout draws
+4.72 µA at fs_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-5
+     - The smaller clamp gate and the faster INV1 take about 0.18 ns from the bottom-plate margin
+       at ff and 85 °C: 0.997 ns on the schematic with estimated wiring (1.18 ns before), against
+       the 1 ns of the phase_order row.
+     - serious
+     - None in the sizes. On the extracted layout the margin is 1.26 ns at ff_hot and 1.29 ns at
+       the crossing ff_hot_high (commit 692f946), so the row holds with 26 % to spare where it is
+       signed off. A schematic-level order check would read this case as a failure.
+     - boost bench at ff_hot (``phase_order``), ``doc/crossings.md``
+   * - B-6
+     - If the start of the Cb recharge is taken at the hold clamp (gate on G) rather than at the
+       recharge NMOS, it follows the main switch's turn-off by only 0.04 ns to 0.56 ns at ff and
+       85 °C, because the clamp turns on once G has fallen another 0.13 V to 0.16 V. This held
+       before the change too (0.15 ns to 0.33 ns).
+     - minor
+     - None. The clamp is timed by G itself, as in the thesis's bootstrapped switch (Section 3.2.2,
+       Figure 3.3), and only lifts the Cb top plate to VDD while the bottom plate floats, so the
+       sample is not touched. The boost bench takes the recharge at the recharge NMOS (RCH), which
+       turns on 9.4 ns after the main switch. The specification's row does not name the device,
+       so this reading is the project's. It is an open point of the closing note of this change.
+     - boost bench (``main_recharge`` margin, 10.4 ns at ff_hot on commit 692f946)

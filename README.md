@@ -24,8 +24,27 @@ On a fresh machine these two commands do all the set-up and the work:
 
 `make` runs the flow for `designs/sampler_0v7` and ends with `signoff run signoff/sampler.toml`.
 `make test` builds the device tables (`make tables`), runs `tclsh tests/all.tcl` (its last line
-counts `N passed, N failed`) and then the same sign-off. CI runs `bash .ci/run`, which installs what is missing, calls `make test` and prints the
-open items of `signoff/pending`.
+counts `N passed, N failed`) and then the same sign-off. CI runs `bash .ci/run`, which calls
+`make test` and prints the bench times and the open items of `signoff/pending`.
+
+The two commands expect the machine to have ngspice, xschem, Magic, netgen, KLayout, GNU make,
+tclsh, the `signoff` command and sky130A under `$PDK_ROOT`. They are not installed by the project.
+`.ci/run` checks that each is there and stops with the names of those that are missing. It installs
+only Debian's tcl8.6 (where tcltest is missing) and gnuplot-nox (where gnuplot is missing).
+
+## Results
+
+`signoff run` leaves its report in `build/signoff/sampler/`: `report.json` holds the verdict and
+every figure, and `spec/table.md` the table of every specification row at every corner, with each
+run's deck and log beside it. One bench can be run again without the rest of the sign-off, for
+example after a change of sizes:
+
+    make netlist benches layout
+    signoff sim signoff/sampler.toml boost --corner fs_hot     # extracted layout, one corner
+    signoff sim signoff/sampler.toml settle --schematic        # schematic netlist, every corner
+
+`signoff sim` prints every figure that the bench prints and leaves its runs in
+`build/signoff/sampler.sim.BENCH/`. It is not a sign-off.
 
 ## Tools
 
@@ -54,7 +73,9 @@ creates.
 | `layout/sampler.tcl` | Magic generator of the sampler layout |
 | `signoff/` | `sampler.toml`, the locked `sampler.limits.toml` and `pending` |
 | `studies/device_tables/` | scripts of the device-table note: data, gnuplot files, direct ngspice runs (`make plots`) |
-| `doc/` | first sizing, device tables (`doc/device_tables.md`, plots in `doc/figures/` from `make figures`), design review table |
+| `studies/boost_network/` | the supply-current probe and the sizing-attempt runner of the boost-network note |
+| `studies/crossings/` | the configuration of the crossing-corner study, run outside CI |
+| `doc/` | first sizing, device tables (`doc/device_tables.md`, plots in `doc/figures/` from `make figures`), boost network, crossing corners, design review table |
 | `tests/` | `tcltest` suite (`all.tcl`), own inputs in `tests/cases/` |
 
 Everything built goes into `build/`, which is never committed.

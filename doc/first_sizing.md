@@ -26,7 +26,7 @@ cap_mim_m3_1 adds 0.15 µm to each side at nominal (0.055 µm at the low corner)
 
 | Corner | Unit | Cs (4 units) | Noise at 85 °C |
 |---|---|---|---|
-| nominal | 95.2 fF | 381 fF | 15.6 µVrms |
+| nominal | 95.2 fF | 381 fF | 16.1 µVrms |
 | cap low | 82.4 fF | 330 fF | 17.3 µVrms |
 
 The switch adds no noise of its own in the sampled band (its noise is filtered by the same RC), so
@@ -97,9 +97,10 @@ built yet.
 
 ## PMOS lengths
 
-Every PMOS with a terminal on a boosted node has L = 1 µm (DR-6): the connect switch and the hold
-clamp (drain or source on CBT) and the doubler's clamp and pull-up (on CDT). The off-leakage table
-of the sweep step will check the choice.
+In the first sizing every PMOS with a terminal on a boosted node had L = 1 µm (DR-6): the connect
+switch and the hold clamp (drain or source on CBT) and the doubler's clamp and pull-up (on CDT).
+The boost-network repair moved all four to L = 0.5 µm and the hold clamp to 8 µm, for the reasons
+and with the runs given in `doc/boost_network.md`.
 
 ## Clock chain and doubler
 
@@ -153,7 +154,9 @@ pfet_01v8_lvt leaks 0.42 µA/µm with VSG = 0 (0.095 µA/µm at L = 0.5 µm, 0.0
 L = 1 µm). About 24 µm of driver PMOS is off during track, so leakage alone is close to the 5 µA row
 there. Longer PMOS don't help at the same speed, because at sf and −40 °C their drive falls almost as
 fast as their leakage. Two series PMOS of twice the width halve the leakage at fs and 85 °C but also
-lose 20 % of drive at sf and −40 °C. This row stays open with its figure in `signoff/pending`.
+lose 20 % of drive at sf and −40 °C. The row stayed open with this sizing. It was met later by the
+boost-network repair (`doc/boost_network.md`), which changed the drivers and the doubler and
+leaves the table above as a record of the first sizing only.
 
 The last two lines of the table were found on the sf_cold settling, which read 0.0152 % with the
 other sizes of the table. At sf and −40 °C the NOR that releases the recharge rose through two
@@ -203,10 +206,13 @@ complete.
 
 The plan's settle bench compared the first sample after a step with one taken eight periods later.
 Because the readout empties Cs in every PH2, both samples start from an empty capacitor and carry the
-same settling error, so their difference is close to zero for any switch. We checked this with two
-prototype runs at tt of a deliberately slow sampler (main switch 0.5 µm in one finger, the other
-sizes as in the schematic tuning): with a transfer in every period the bench read 0.0000 % for both
-steps, and with the withheld transfers it read 0.0027 %.
+same settling error, so their difference is close to zero for any switch. We checked this with a
+prototype run at tt of a deliberately slow sampler (main switch 0.5 µm in one finger): with a
+transfer in every period the bench read 0.0000 % for both steps. The present settle bench reads
+0.0201 % for the same slow switch (worse step, 0.0197 % for the other), in a run of
+`signoff sim signoff/sampler.toml settle --corner tt` on the extracted layout of commit 692f946
+with main_w 0.5 and main_fingers 1 and the other sizes as committed. The figure of 0.0027 % quoted
+here before came from a prototype of the withheld-transfer bench with the sizes of that time.
 
 The bench now withholds the transfer in the seven periods before each reference sample, so that Cs
 keeps settling over eight track phases and the reference is fully settled. The first sample after
