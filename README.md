@@ -98,12 +98,19 @@ unless `-w` asks for a drawn width. The format, and what the tables show, are in
 `make test`, and prints the sweep time of the device tables, the run time of every bench from the
 sign-off logs and the open items of `signoff/pending`.
 
-A clean clone of commit 78c3f32, run with an empty HOME under `taskset -c 0,1` on an otherwise idle
-8-core machine, took 5338 s (89 minutes), against the 60-minute limit. Of that, the device tables
+A clean clone of commit 0f2b2dd (the repaired boost network), run with an empty HOME under
+`taskset -c 0,1` with nothing else running on the machine, took 2679 s (45 minutes): device tables
+73 s, sign-off rows 1594 s, faults 954 s, and the 16 thd runs 2778 s of run time at two at a time
+(boost 229 s, settle 163 s for six runs each). The same clone on all 8 cores took 1060 s.
+
+An earlier clean clone, of commit 78c3f32, took 5338 s (89 minutes) under `taskset -c 0,1` on an
+otherwise idle 8-core machine, against the 60-minute limit. Of that, the device tables
 took 122 s, the sign-off rows 3261 s and the faults 1848 s. The thd bench dominates: its 16 runs
 sum to 5761 s of run time at two runs at a time, and the cb_quarter_thd fault adds six more. An
 earlier run of commit ba94c6d (the sweep, before its tests and plots) took 5423 s in the same way,
-but with other simulations on the remaining six cores.
+but with other simulations on the remaining six cores. Why one thd run takes about 174 s on
+0f2b2dd against about 360 s on 78c3f32 has not been traced; the boost network and its layout are
+the only circuit change between them.
 
 ## Status
 

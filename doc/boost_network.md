@@ -100,9 +100,10 @@ What the attempts show:
 
 - Lengthening a driver that makes an edge of the sequence costs more at sf and −40 °C than the
   leakage it saves at fs and 85 °C. At L = 0.5 µm a pfet_01v8_lvt is 2.9 times weaker than at
-  0.35 µm at ss and −40 °C, and weaker still at sf (A1, A1b, A1c). Between 0.35 µm and 0.4 µm
-  the leakage falls by about half while the drive falls by much less, which is where A12 and A13
-  sit. INV1_P, which starts the end-of-track chain, and the NAND PMOS on PH1, which must turn the
+  0.35 µm at ss and −40 °C, and weaker still at sf (A1, A1b, A1c). At 0.4 µm the leakage per
+  µm is about half (INV7_P leaks 0.30 µA/µm in track at 4/0.35 µm in A8 and 0.14 µA/µm at
+  5/0.4 µm in A13, probe runs at fs_hot), and the order at sf_cold still holds, which is where
+  A12 and A13 sit. INV1_P, which starts the end-of-track chain, and the NAND PMOS on PH1, which must turn the
   connect PMOS off before the discharge starts, stay at 0.35 µm (A10, A11).
 - The Cb clamp's gate is on the boosted gate G, and at 16/1 it was the largest capacitance there.
   At 8/0.5 (A2) Cb recharges fully at sf_cold, where the 16/1 clamp left part of the deficit
@@ -113,7 +114,8 @@ What the attempts show:
   0.42/1 keeper (A4).
 - Wider PMOS fingers leak less per µm at the same drive at fs and 85 °C (0.31 µA/µm at 2.67 µm,
   0.21 µA/µm at 5 µm, device tables at those widths), but drive about 20 % less per µm at sf and
-  −40 °C (A5 against A4).
+  −40 °C (case B-3 of the review), and the order at sf_cold fell from 1.47 ns to 1.25 ns (A4
+  against A5).
 - The doubler clamp and pull-up at L = 1 µm left CDT short of VDD in hold at sf_cold and made GB
   rise slowly. At L = 0.5 µm they leak a few tens of nA at fs_hot (A7, A8).
 - INV2_P charges the doubler capacitor at the start of track. At 5/0.5 the gate is boosted only
