@@ -64,7 +64,7 @@ about 2.7 µA, is charge.
 ## Attempts
 
 A0 is `signoff sim` of the boost and settle benches on the extracted layout of commit 14c8bf0
-(first sizing, corrected boost bench) at the six corners of the specification. Attempts A1 to A13
+(first sizing, corrected boost bench) at the six corners of the specification. Attempts A1 to A28
 were run in the same way on copies of the tree with the listed sizes (and the PMOS finger limit of
 the layout generator, 3 µm unless stated) before the chosen sizes were committed, by a script of
 which `studies/boost_network/attempt.sh` is the committed form:
@@ -95,6 +95,28 @@ the bottom-plate margin is least). Settling is the worst corner, which was sf_co
 | A11 | A8, the same four at L = 0.38 µm, widths × 1.1 | 4.44 | 1.27 / −0.11 / 1.26 | 0.0062 |
 | A12 | A8, INV7_P 5/0.4 and INV2_P 4/0.4 | 4.69 | 1.83 / 1.10 / 1.27 | 0.0068 |
 | A13 | A12, INV1_P 9 µm (chosen) | 4.72 | 2.02 / 1.21 / 1.26 | 0.0068 |
+
+The runs below were made on the way, in the same way, and did not lead to the chosen sizes. Each
+names the run it started from and has that run's finger limit (3 µm for A14 and A15, 5 µm from
+A16 on).
+
+| Run | Change against the row named | boost_current fs_hot (µA) | phase_order ss / sf / ff (ns) | settling (%) |
+|---|---|---|---|---|
+| A14 | A0, clamp 6/0.5, connect PMOS 4/0.5, NAND PMOS on PH1 2 µm | 5.89 | 1.60 / 2.05 / 1.29 | 0.0056 |
+| A15 | A4, INV1_P 6 µm and INV7_P 3 µm | 5.17 | 0.29 / 0.42 / 1.40 | 0.0038 |
+| A16 | A6, INV3_P 1.5/0.5 | 4.76 | 1.14 / 0.87 / 1.32 | 1.73 |
+| A17 | A6, INV7_P 3 µm | 4.76 | 1.68 / 1.43 / 1.28 | 0.0132 |
+| A18 | A7, INV1_P 7 µm and INV7_P 3 µm | 5.24 | 1.12 / 0.73 / 1.31 | 0.0060 |
+| A19 | A9, INV4_P 9 µm | 4.79 | 0.86 / −0.07 / 1.20 | 0.0092 |
+| A20 | A9, INV1_P 10 µm and discharge devices 4 µm | 4.74 | 0.77 / 0.15 / 1.38 | 0.0094 |
+| A21 | A8, INV2_N 6 µm and INV1_P 7 µm | 5.20 | 0.82 / 0.21 / 1.33 | 0.0064 |
+| A22 | A8, doubler pull-up 1 µm wide, pull-down 5 µm, INV1_P 6 µm | 5.03 | −0.61 / −1.34 / 1.39 | 0.0170 |
+| A23 | A8, INV3_P 0.42 µm, INV1_P 7 µm, INV7_P 3 µm, INV2_N 6 µm | 5.13 | −8.64 / −13.62 / 1.32 | 0.0059 |
+| A24 | A10 at L = 0.42 µm | 3.94 | −0.06 / −3.65 / 1.26 | 0.0188 |
+| A25 | A12, INV7_P and INV2_P at L = 0.42 µm, NAND PMOS on PH1 2.5/0.38 | 4.54 | 1.89 / 0.09 / 1.26 | 0.0065 |
+| A26 | A12, INV1_P 9/0.37 | 4.49 | 1.52 / 0.37 / 1.26 | 0.0061 |
+| A27 | A12, INV4_P 7.5 µm | 4.71 | 2.02 / 1.21 / 1.21 | 0.0067 |
+| A28 | A13, INV4_P 7 µm | 4.74 | 2.15 / 1.28 / 1.21 | 0.0067 |
 
 What the attempts show:
 
