@@ -71,9 +71,6 @@ wrdata::main {
     set vgs_min Inf
     set order Inf
     set order_from ""
-    foreach name {bottom_main main_ph2 main_recharge recharge_connect} {
-        set least($name) Inf
-    }
     for {set k $first_period} {$k <= $last_period} {incr k} {
         set begin [expr {$k * $period}]
         set finish [expr {($k + 1) * $period}]

@@ -141,8 +141,14 @@ proc average {record column from to} {
     expr {1e6 * [wrdata::integral $time $values $from $to] / ($to - $from)}
 }
 
+# Crossing time in ns after edge, or - where there is none
+proc mark {label at edge} {
+    format "%s %s" $label [expr {$at eq "" ? "-" : [format %.2f [expr {($at - $edge) * 1e9}]]}]
+}
+
+set pin [average $record i(vdd) $start $stop]
 puts [format "boost probe: %s %s C, capacitors %s, %.0f s of ngspice" $option(-process) $option(-temp) $option(-cap) $seconds]
-puts [format "VDD pin: %.3f uA net, %.3f uA drawn" [average $record i(vdd) $start $stop] \
+puts [format "VDD pin: %.3f uA net, %.3f uA drawn" $pin \
     [expr {1e6 * [wrdata::positive_integral $time [lmap v [dict get $record i(vdd)] {expr {-$v}}] $start $stop] / ($stop - $start)}]]
 
 # supply current of each device, whole window and per phase over periods 16 to 79
@@ -169,7 +175,6 @@ foreach row [lsort -real -decreasing -index 5 $rows] {
 puts [format "sum of the devices %.3f uA; the rest is wiring capacitance to VDD" $sum]
 
 # The wiring capacitance to VDD carries no average current, so the devices must add up to the pin.
-set pin [average $record i(vdd) $start $stop]
 if {abs($sum - $pin) > 0.01 * abs($pin) + 0.005} {
     puts stderr [format "probe: the devices add up to %.4f uA against %.4f uA at the VDD pin" $sum $pin]
     exit 1
@@ -188,12 +193,12 @@ foreach k {16 79} {
         PH2 v(ph2) half rise} {
         set level [expr {$level eq "half" ? $half : $level}]
         set at [wrdata::crossing $time [dict get $record $column] $level $direction $edge $finish]
-        lappend marks [format "%s %s" $label [expr {$at eq "" ? "-" : [format %.2f [expr {($at - $edge) * 1e9}]]}]]
+        lappend marks [mark $label $at $edge]
     }
     foreach gate {gp gn} source {v(inp) v(inn)} {
         set vgs [lmap g [dict get $record v(xdut.$gate)] s [dict get $record $source] {expr {$g - $s}}]
         set at [wrdata::crossing $time $vgs 0.4 fall $edge $finish]
-        lappend marks [format "%s-off %s" $gate [expr {$at eq "" ? "-" : [format %.2f [expr {($at - $edge) * 1e9}]]}]]
+        lappend marks [mark $gate-off $at $edge]
     }
     puts "period $k, ns after PH1 falls: [join $marks {, }]"
 }
@@ -210,12 +215,12 @@ foreach k {16 79} {
         PH1DB v(xdut.ph1db) half fall} {
         set level [expr {$level eq "half" ? $half : $level}]
         set at [wrdata::crossing $time [dict get $record $column] $level $direction [expr {$begin - 20e-9}] [expr {$begin + 120e-9}]]
-        lappend marks [format "%s %s" $label [expr {$at eq "" ? "-" : [format %.2f [expr {($at - $edge) * 1e9}]]}]]
+        lappend marks [mark $label $at $edge]
     }
     set vgs [lmap g [dict get $record v(xdut.gp)] s [dict get $record v(inp)] {expr {$g - $s}}]
     foreach level {0.4 0.55} {
         set at [wrdata::crossing $time $vgs $level rise $edge [expr {$begin + 120e-9}]]
-        lappend marks [format "gp-vgs-%s %s" $level [expr {$at eq "" ? "-" : [format %.2f [expr {($at - $edge) * 1e9}]]}]]
+        lappend marks [mark gp-vgs-$level $at $edge]
     }
     puts "period $k, ns after PH1 rises: [join $marks {, }]"
 }
