@@ -1,8 +1,9 @@
 # Shared reading and measuring for the bench post-processors
 
 namespace eval wrdata {
-    variable period 250e-9
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable period ""
+    variable design_vdd ""
 }
 
 proc wrdata::fail {message} {
@@ -14,6 +15,7 @@ proc wrdata::fail {message} {
 # a failure never leaves part of the figures on stdout.
 proc wrdata::main {body} {
     set failed [catch {
+        design_point
         set figures [uplevel #0 $body]
         foreach {name value} $figures {
             if {$name ne "#"} {
@@ -61,10 +63,63 @@ proc wrdata::data_path {name} {
     }
 }
 
+# Clock period and supply of the design point, from the file named by EMPIS_DESIGN or
+# else build/sampler/design.tcl under the current folder. The file runs in a safe
+# interpreter, so a broken one cannot exit the post-processor or write files.
+proc wrdata::design_point {} {
+    global env
+    variable number
+    variable period
+    variable design_vdd
+    if {$period ne ""} {
+        return
+    }
+    if {[info exists env(EMPIS_DESIGN)] && $env(EMPIS_DESIGN) ne ""} {
+        set path $env(EMPIS_DESIGN)
+    } else {
+        set path [file join build sampler design.tcl]
+    }
+    if {![file isfile $path]} {
+        fail "design point $path: no such file"
+    }
+    if {[catch {open $path r} channel]} {
+        fail "design point $path: $channel"
+    }
+    set text [::read $channel]
+    close $channel
+
+    set reader [interp create -safe]
+    set failed [catch {
+        $reader eval $text
+        if {![$reader eval {array exists ::design}]} {
+            error "it sets no array ::design"
+        }
+        foreach key {clock_hz vdd} {
+            if {![$reader eval [list info exists ::design($key)]]} {
+                error "design($key) is not set"
+            }
+            set value [$reader eval [list set ::design($key)]]
+            if {![regexp "^$number\$" $value] || $value <= 0} {
+                error "design($key) is '$value', not a positive number"
+            }
+            set read($key) [expr {double($value)}]
+        }
+    } message]
+    interp delete $reader
+    if {$failed} {
+        fail "design point $path: $message"
+    }
+    set period [expr {1.0 / $read(clock_hz)}]
+    set design_vdd $read(vdd)
+}
+
+# SIGNOFF_VDD, or the design point's supply where it is not set
 proc wrdata::supply {} {
     global env
+    variable design_vdd
     if {![info exists env(SIGNOFF_VDD)] || $env(SIGNOFF_VDD) eq ""} {
-        return 0.7
+        design_point
+        return $design_vdd
     }
     set vdd $env(SIGNOFF_VDD)
     if {![regexp "^$wrdata::number\$" $vdd] || $vdd <= 0} {
@@ -152,6 +207,7 @@ proc wrdata::row_count {record} {
 # Rows of a per-period record must sit at r*T
 proc wrdata::check_clock_rows {path times} {
     variable period
+    design_point
     set tolerance [expr {1e-3 * $period}]
     set row 0
     foreach time $times {

@@ -24,8 +24,13 @@ the row says so, and the step is on the pending list (``signoff/pending``).
        and the track body switch sit in an isolated p-well that follows the input in track and
        returns to VSS in hold. At fs and −40 °C the body-following switch has 142 kΩ·µm against
        2.2 MΩ·µm with the body on VSS at Vin = 0.6 V.
-     - settle bench at fs_cold and ss_cold, boost bench (``boost.vgs_min_v``) at every corner. The
-       10 mV VGS prediction test comes with the sizing equations (pending ``empis:prediction``).
+     - settle bench at fs_cold and ss_cold, boost bench (``boost.vgs_min_v``) at every corner.
+       ``tests/size.test`` size-3.1 to size-3.3: the charge balance of ``empis size`` solves the full
+       expression, and VGS falls with the input by Cpg/(Cb+Cp) a volt. ``tests/predictions.test``
+       predictions-1.7 to predictions-1.9: the VGS prediction at 0.1 V and 0.6 V and the sign of its
+       slope against ngspice runs of the sized circuit. The 0.6 V case and the slope hold, the 0.1 V
+       case is a listed miss (``tests/misses``) at −16.4 mV, and predictions-2.predict_vgs_double
+       shows that a doubled prediction fails.
    * - DR-2
      - One 0.7 V gate delay at ss and −40 °C is 2 ns to 3.5 ns, as long as the gaps set at the pins,
        so the main switch could open before the bottom-plate switch and a late recharge could drain
@@ -42,7 +47,10 @@ the row says so, and the step is on the pending list (``signoff/pending``).
      - serious
      - Cb is sized at the low capacitor corner. fs_cold and ss_cold are signed off with low
        capacitance. One settle step ends at 0.6 V on the positive side.
-     - settle bench at fs_cold and ss_cold
+     - settle bench at fs_cold and ss_cold. ``empis size`` takes Cb from the unit capacitor at the
+       low corner (``tests/size.test`` size-4.1 and size-4.2: the corner that needs the larger Cb
+       decides, in both orders) and the width over all three capacitor corners (size-5.1, size-5.2);
+       ``tests/mim.test`` mim-7.2 holds the low-corner unit of the table to the kit's parameters.
    * - DR-4
      - For the lvt devices the corner names do not order the NMOS. fs at −40 °C is the slowest NMOS
        and was never run.
@@ -155,8 +163,10 @@ errs by at most 4.2 %) and reported the four cases below.
        hold to track, integrating cgb along VSB at the hold VGS and cgg along VGS at the track
        VSB, both from the existing columns. The review's version of this came within 3.7 mV with
        the right slope.
-     - not built yet: the VGS prediction test of the sizing step, at Vin 0.1 V, 0.35 V and 0.6 V in
-       both body modes (pending ``empis:sizing``, ``empis:prediction``).
+     - ``empis size`` balances the gate charge along that path (``node_charge`` in
+       ``lib/empis/size.tcl``). ``tests/predictions.test`` predictions-1.7 to predictions-1.9 hold
+       the result against ngspice at 0.1 V and 0.6 V with the body following (the 0.1 V case is a
+       listed miss at −16.4 mV). The 0.35 V case and the body on VSS are not run.
    * - T-2
      - Per-µm figures at W = 10 µm misrepresent narrow devices. At fs and 85 °C a 0.42/0.35 µm
        pfet_01v8_lvt leaks 3.6 times what the 10 µm table gives per µm, and at fs and −40 °C a
@@ -164,7 +174,8 @@ errs by at most 4.2 %) and reported the four cases below.
      - serious
      - ``empis sweep -w`` tabulates a drawn width (0.42 µm to 100 µm) into its own folder. The
        standard set stays at 10 µm. The sizing step must take narrow devices from tables at their
-       drawn width.
+       drawn width. ``empis size`` reads the main switch from tables at its finger width (2 µm), and
+       the schematic now draws it as one finger repeated with m, as the layout draws it.
      - ``tests/tables.test`` tables-10.1 to tables-10.6: the ``-w 0.42`` tables within 5 % of
        direct runs at 0.42 µm, and the 10 µm table scaled to 0.42 µm shown to miss by more than a
        factor of 2 (PMOS leakage) and by 36 % (NMOS Ron).

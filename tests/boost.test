@@ -1,6 +1,23 @@
 # Tests of benches/boost.tcl
 source [file join [file dirname [file normalize [info script]]] records.tcl]
 
+# The records are clocked at the default point's 250 ns, whatever build/ holds.
+set default_point [file join $root designs sampler_0v7 design.tcl]
+set other_point [file join $cases sampler_0v8 design.tcl]
+set env(EMPIS_DESIGN) $default_point
+
+# The same record with every time doubled, which clocks it at 500 ns
+proc stretched {path} {
+    set lines [split [string trimright [viewFile $path]] \n]
+    set text "[lindex $lines 0]\n"
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        lset fields 0 [format %.12e [expr {2.0 * [lindex $fields 0]}]]
+        append text " [join $fields { }]\n"
+    }
+    write_file slow_[file tail $path] $text
+}
+
 # order_ns and the margin, half and period named on its comment line
 proc order {result} {
     if {![regexp -line {^# order_ns is the (\w+) margin of the (\w+) half in period (\d+)$} \
@@ -195,5 +212,60 @@ test boost-8.3 {the drawn part of a segment that crosses zero, by hand: a 1 A tr
     list [wrdata::positive_integral {0 1 2} {-1 1 -1} 0 2] [wrdata::positive_integral {0 1 2} {1 -1 1} 0 2] \
         [wrdata::positive_integral {0 1 2} {1 -1 1} 0.5 1.5] [wrdata::integral {0 1 2} {-1 1 -1} 0 2]
 } -result {0.5 0.5 0.0 0.0}
+
+test boost-9.1 {a record at 500 ns periods reads with the 2 MHz design point} -setup {
+    set env(EMPIS_DESIGN) $other_point
+} -body {
+    set result [run_bench boost.tcl [stretched [boost_record vgs.dat {vgs_p 0.63 vgs_n 0.61}]]]
+    list [close_to [figure $result iavg_ua] 2.0 1e-6] [figure $result vgs_min_v] [lindex [order $result] 0]
+} -cleanup {
+    set env(EMPIS_DESIGN) $default_point
+} -result {1 0.61 4.000}
+
+test boost-9.2 {a record at 250 ns periods fails with the 2 MHz design point} -setup {
+    set env(EMPIS_DESIGN) $other_point
+} -body {
+    refused [run_bench boost.tcl [boost_record boost.dat]] {ends at 2e-05 s, before the window end at 4e-05 s}
+} -cleanup {
+    set env(EMPIS_DESIGN) $default_point
+} -result {1 {} 1}
+
+test boost-9.3 {a record at 500 ns periods fails with the default design point} -body {
+    refused [run_bench boost.tcl [stretched [boost_record boost.dat]]] {PH2 rising edge not found in period 16}
+} -result {1 {} 1}
+
+test boost-9.4 {the PH thresholds follow the supply of the design point} -setup {
+    set env(EMPIS_DESIGN) $other_point
+} -body {
+    order [run_bench boost.tcl [stretched [boost_record order.dat {} {30 {main_off_n 124.51}}]]]
+} -cleanup {
+    set env(EMPIS_DESIGN) $default_point
+} -result {2.123 main_ph2 n 30}
+
+test boost-9.5 {SIGNOFF_VDD still overrides the supply of the design point} -setup {
+    set env(EMPIS_DESIGN) $other_point
+    set env(SIGNOFF_VDD) 0.7
+} -body {
+    order [run_bench boost.tcl [stretched [boost_record order.dat {} {30 {main_off_n 124.51}}]]]
+} -cleanup {
+    set env(EMPIS_DESIGN) $default_point
+    unset env(SIGNOFF_VDD)
+} -result {1.980 main_ph2 n 30}
+
+test boost-9.6 {a missing design point fails} -setup {
+    set env(EMPIS_DESIGN) [file join $scratch none.tcl]
+} -body {
+    refused [run_bench boost.tcl [boost_record boost.dat]] {design point .*none.tcl: no such file}
+} -cleanup {
+    set env(EMPIS_DESIGN) $default_point
+} -result {1 {} 1}
+
+test boost-9.7 {a design point with a garbled supply fails} -setup {
+    set env(EMPIS_DESIGN) [write_file design.tcl "array set ::design {vdd 0.7V clock_hz 4e6}\n"]
+} -body {
+    refused [run_bench boost.tcl [boost_record boost.dat]] {design\(vdd\) is '0.7V', not a positive number}
+} -cleanup {
+    set env(EMPIS_DESIGN) $default_point
+} -result {1 {} 1}
 
 finish

@@ -72,7 +72,7 @@ test cli-1.5 {no command is a usage error} -body {
 } -result {2 {} 1}
 
 test cli-1.6 {an unknown command is a usage error that names the known ones} -body {
-    usage_error [run_empis tabulate] "unknown command 'tabulate' (known: sweep, help)"
+    usage_error [run_empis tabulate] "unknown command 'tabulate' (known: sweep, size, predict, help)"
 } -result {2 {} 1}
 
 # Options
@@ -98,7 +98,7 @@ test cli-2.4 {the known kit is accepted} -body {
 
 test cli-2.5 {an unknown device is a usage error} -body {
     usage_error [run_empis sweep -device nfet_09v9_none -out $out] \
-        "sweep: unknown device 'nfet_09v9_none' (known: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt)"
+        "sweep: unknown device 'nfet_09v9_none' (known: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, cap_mim_m3_1)"
 } -result {2 {} 1}
 
 test cli-2.6 {an unknown corner is a usage error} -body {
@@ -145,7 +145,7 @@ foreach {number length} {1 abc 2 0 3 -0.5 4 {} 5 nan 6 100.01} {
 }
 
 test cli-2.13 {an empty device is a usage error} -body {
-    usage_error [run_empis sweep -device {} -out $out] "sweep: unknown device '' (known: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt)"
+    usage_error [run_empis sweep -device {} -out $out] "sweep: unknown device '' (known: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, cap_mim_m3_1)"
 } -result {2 {} 1}
 
 test cli-2.14 {an empty corner is a usage error} -body {

@@ -1,6 +1,11 @@
 # Tests of benches/settle.tcl
 source [file join [file dirname [file normalize [info script]]] records.tcl]
 
+# The records are clocked at the default point's 250 ns, whatever build/ holds.
+set default_point [file join $root designs sampler_0v7 design.tcl]
+set other_point [file join $cases sampler_0v8 design.tcl]
+set env(EMPIS_DESIGN) $default_point
+
 # Errors of 0.5 V steps from a +0.1 V offset; sample rows as the deck writes them
 proc steps {top_error bottom_error} {
     set step 0.5
@@ -87,5 +92,109 @@ test settle-4.9 {a row off the clock grid fails} -body {
     write_file steps.dat [join $lines \n]
     refused [run_bench settle.tcl $path] {row 9 is at}
 } -result {1 {} 1}
+
+test settle-5.1 {a record at 500 ns rows passes with the 2 MHz design point} -setup {
+    set env(EMPIS_DESIGN) $other_point
+    set period 500e-9
+} -body {
+    close_to [figure [run_bench settle.tcl [steps 0.005 0.002]] error_pct] 0.005 1e-9
+} -cleanup {
+    set env(EMPIS_DESIGN) $default_point
+    set period 250e-9
+} -result 1
+
+test settle-5.2 {a record at 250 ns rows fails with the 2 MHz design point} -setup {
+    set env(EMPIS_DESIGN) $other_point
+} -body {
+    refused [run_bench settle.tcl [steps 0.005 0.002]] {row 1 is at 2.5e-07 s, not at 1 clock periods \(5e-07 s\)}
+} -cleanup {
+    set env(EMPIS_DESIGN) $default_point
+} -result {1 {} 1}
+
+test settle-5.3 {a record at 500 ns rows fails with the default design point} -setup {
+    set period 500e-9
+} -body {
+    refused [run_bench settle.tcl [steps 0.005 0.002]] {row 1 is at 5e-07 s, not at 1 clock periods \(2.5e-07 s\)}
+} -cleanup {
+    set period 250e-9
+} -result {1 {} 1}
+
+# A folder with build/sampler/design.tcl as make leaves it, for runs without EMPIS_DESIGN
+proc project_folder {point} {
+    set folder [file join $::scratch project]
+    file delete -force $folder
+    file mkdir [file join $folder build sampler]
+    if {$point ne ""} {
+        file copy $point [file join $folder build sampler design.tcl]
+    }
+    return $folder
+}
+
+test settle-5.4 {without EMPIS_DESIGN the design point is build/sampler/design.tcl under the current folder} -setup {
+    set here [pwd]
+    cd [project_folder $other_point]
+    unset env(EMPIS_DESIGN)
+    set period 500e-9
+} -body {
+    close_to [figure [run_bench settle.tcl [steps 0.005 0.002]] error_pct] 0.005 1e-9
+} -cleanup {
+    cd $here
+    set env(EMPIS_DESIGN) $default_point
+    set period 250e-9
+} -result 1
+
+test settle-5.5 {without EMPIS_DESIGN and without build/sampler/design.tcl it fails} -setup {
+    set here [pwd]
+    cd [project_folder ""]
+    unset env(EMPIS_DESIGN)
+} -body {
+    refused [run_bench settle.tcl [steps 0.005 0.002]] {design point build/sampler/design.tcl: no such file}
+} -cleanup {
+    cd $here
+    set env(EMPIS_DESIGN) $default_point
+} -result {1 {} 1}
+
+test settle-5.6 {an empty EMPIS_DESIGN counts as unset} -setup {
+    set here [pwd]
+    cd [project_folder ""]
+    set env(EMPIS_DESIGN) ""
+} -body {
+    refused [run_bench settle.tcl [steps 0.005 0.002]] {design point build/sampler/design.tcl: no such file}
+} -cleanup {
+    cd $here
+    set env(EMPIS_DESIGN) $default_point
+} -result {1 {} 1}
+
+# garbled design points
+foreach {number name text pattern} [list \
+    1 {a missing file} {} {none.tcl: no such file} \
+    2 {an unclosed brace} "array set ::design \{\n    vdd 0.7\n    clock_hz 4e6\n" {missing close-brace} \
+    3 {an empty file} "" {it sets no array ::design} \
+    4 {no clock_hz} "array set ::design {vdd 0.7}\n" {design\(clock_hz\) is not set} \
+    5 {no vdd} "array set ::design {clock_hz 4e6}\n" {design\(vdd\) is not set} \
+    6 {a clock in MHz} "array set ::design {vdd 0.7 clock_hz 4MHz}\n" {design\(clock_hz\) is '4MHz', not a positive number} \
+    7 {a zero clock} "array set ::design {vdd 0.7 clock_hz 0}\n" {design\(clock_hz\) is '0', not a positive number} \
+    8 {a negative supply} "array set ::design {vdd -0.7 clock_hz 4e6}\n" {design\(vdd\) is '-0.7', not a positive number} \
+    9 {a file that exits} "array set ::design {vdd 0.7 clock_hz 4e6}\nexit 0\n" {invalid command name "exit"}] {
+    test settle-6.$number "a design point with $name fails" -setup {
+        if {$number == 1} {
+            set env(EMPIS_DESIGN) [file join $scratch none.tcl]
+        } else {
+            set env(EMPIS_DESIGN) [write_file design.tcl $text]
+        }
+    } -body {
+        refused [run_bench settle.tcl [steps 0.005 0.002]] "design point .*$pattern"
+    } -cleanup {
+        set env(EMPIS_DESIGN) $default_point
+    } -result {1 {} 1}
+}
+
+test settle-6.10 {a well-formed design point beside the garbled ones passes} -setup {
+    set env(EMPIS_DESIGN) [write_file design.tcl "array set ::design {vdd 0.7 clock_hz 4e6}\n"]
+} -body {
+    close_to [figure [run_bench settle.tcl [steps 0.005 0.002]] error_pct] 0.005 1e-9
+} -cleanup {
+    set env(EMPIS_DESIGN) $default_point
+} -result 1
 
 finish

@@ -657,10 +657,10 @@ test sweep-6.1 {PDK_ROOT is set for the real decks} -body {
     testConstraint pdk
 } -result 1
 
-# Summary line: tables, output folder, wall seconds, core-minutes, jobs.
-# Returns the core-minutes, or an error naming the line.
-proc summary_minutes {line tables out jobs} {
-    set pattern "^empis sweep: $tables tables in [string map {. \\.} $out], \\d+\\.\\d s wall, (\\d+\\.\\d\\d) core-minutes of ngspice, $jobs jobs\$"
+# Summary line: tables, decks, output folder, wall seconds, core-minutes,
+# jobs. Returns the core-minutes, or an error naming the line.
+proc summary_minutes {line tables decks out jobs} {
+    set pattern "^empis sweep: $tables tables from $decks decks in [string map {. \\.} $out], \\d+\\.\\d s wall, (\\d+\\.\\d\\d) core-minutes of ngspice, $jobs jobs\$"
     if {![regexp $pattern $line -> minutes]} {
         error "not a summary line: $line"
     }
@@ -674,7 +674,7 @@ test sweep-6.2 {one real deck prints its progress and summary, writes sweep.time
     set path [file join $out nfet_01v8_lvt 0.35um_tt_27C.tsv]
     set table [split [string trimright [viewFile $path] \n] \n]
     set handle [empis::table::load $path]
-    set minutes [summary_minutes [lindex $lines 1] 1 $out 1]
+    set minutes [summary_minutes [lindex $lines 1] 1 1 $out 1]
     list $status $stderr [llength $lines] \
         [regexp {^\[1/1\] nfet_01v8_lvt L 0\.35 um tt 27 C \d+\.\d s$} [lindex $lines 0]] \
         [expr {$minutes > 0}] [expr {[viewFile [file join $out sweep.time]] eq [lindex $lines 1]}] \
@@ -694,7 +694,7 @@ test sweep-6.3 {one real deck at W 0.42 um goes to its own folder and says its w
     set path [file join $out pfet_01v8_lvt w0.42um 0.35um_fs_85C.tsv]
     set table [split [string trimright [viewFile $path] \n] \n]
     set handles [empis::table::load_set $out pfet_01v8_lvt 0.35 fs 85 0.42]
-    set minutes [summary_minutes [lindex $lines 1] 1 $out 1]
+    set minutes [summary_minutes [lindex $lines 1] 1 1 $out 1]
     list $status $stderr [llength $lines] \
         [regexp {^\[1/1\] pfet_01v8_lvt L 0\.35 um W 0\.42 um fs 85 C \d+\.\d s$} [lindex $lines 0]] \
         [expr {$minutes > 0}] [expr {[viewFile [file join $out sweep.time]] eq [lindex $lines 1]}] \

@@ -1,6 +1,10 @@
 # Tests of benches/thd.tcl
 source [file join [file dirname [file normalize [info script]]] records.tcl]
 
+# The records are clocked at the default point's 250 ns, whatever build/ holds.
+set env(EMPIS_DESIGN) [file join $root designs sampler_0v7 design.tcl]
+set other_point [file join $cases sampler_0v8 design.tcl]
+
 test thd-1.1 {HD2 at -60 dBc and HD3 at -75 dBc give -59.86 dBc} -body {
     set result [run_bench thd.tcl [tone_record hand.dat {2 -60 3 -75}]]
     list [lindex $result 0] [close_to [figure $result thd_dbc] -59.86 0.05]
@@ -89,6 +93,48 @@ test thd-4.7 {uneven row times fail} -body {
 
 test thd-4.8 {a record with no tone fails} -body {
     refused [run_bench thd.tcl [write_clocked flat.dat [lrepeat 1040 0.2]]] {bin 5 holds no signal}
+} -result {1 {} 1}
+
+test thd-5.1 {a record at 500 ns rows passes with the 2 MHz design point} -setup {
+    set env(EMPIS_DESIGN) $other_point
+    set period 500e-9
+} -body {
+    close_to [figure [run_bench thd.tcl [tone_record slow.dat {2 -60 3 -75}]] thd_dbc] -59.86 0.05
+} -cleanup {
+    set env(EMPIS_DESIGN) [file join $root designs sampler_0v7 design.tcl]
+    set period 250e-9
+} -result 1
+
+test thd-5.2 {a record at 250 ns rows fails with the 2 MHz design point} -setup {
+    set env(EMPIS_DESIGN) $other_point
+} -body {
+    refused [run_bench thd.tcl [tone_record fast.dat {2 -60}]] {row 1 is at 2.5e-07 s, not at 1 clock periods \(5e-07 s\)}
+} -cleanup {
+    set env(EMPIS_DESIGN) [file join $root designs sampler_0v7 design.tcl]
+} -result {1 {} 1}
+
+test thd-5.3 {a record at 500 ns rows fails with the default design point} -setup {
+    set period 500e-9
+} -body {
+    refused [run_bench thd.tcl [tone_record slow.dat {2 -60}]] {row 1 is at 5e-07 s, not at 1 clock periods \(2.5e-07 s\)}
+} -cleanup {
+    set period 250e-9
+} -result {1 {} 1}
+
+test thd-5.4 {a missing design point fails} -setup {
+    set env(EMPIS_DESIGN) [file join $scratch none.tcl]
+} -body {
+    refused [run_bench thd.tcl [tone_record thd.dat {2 -60}]] {design point .*none.tcl: no such file}
+} -cleanup {
+    set env(EMPIS_DESIGN) [file join $root designs sampler_0v7 design.tcl]
+} -result {1 {} 1}
+
+test thd-5.5 {a design point with a garbled clock fails} -setup {
+    set env(EMPIS_DESIGN) [write_file garbled.tcl "array set ::design {vdd 0.7 clock_hz 4e6Hz}\n"]
+} -body {
+    refused [run_bench thd.tcl [tone_record thd.dat {2 -60}]] {design\(clock_hz\) is '4e6Hz', not a positive number}
+} -cleanup {
+    set env(EMPIS_DESIGN) [file join $root designs sampler_0v7 design.tcl]
 } -result {1 {} 1}
 
 finish

@@ -103,7 +103,7 @@ C {lab_pin.sym} 420 -110 0 1 {name=l28 sig_type=std_logic lab=CBB}
 C {lab_pin.sym} 340 -50 0 0 {name=l29 sig_type=std_logic lab=G}
 C {lab_pin.sym} 420 10 0 1 {name=l30 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 520 -50 0 1 {name=l31 sig_type=std_logic lab=BD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -50 0 0 {name=MAIN W="tcleval($::size(main_w))" L="tcleval($::size(main_l))" nf="tcleval($::size(main_fingers))" mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -50 0 0 {name=MAIN W="tcleval([expr double($::size(main_w)) / $::size(main_fingers)])" L="tcleval($::size(main_l))" nf=1 mult="tcleval($::size(main_fingers))" model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -110 0 1 {name=l32 sig_type=std_logic lab=S}
 C {lab_pin.sym} 740 -50 0 0 {name=l33 sig_type=std_logic lab=G}
 C {lab_pin.sym} 820 10 0 1 {name=l34 sig_type=std_logic lab=IN}

@@ -5,6 +5,8 @@ namespace eval empis::cli {
 
 commands:
   sweep    tabulate Ron, gate capacitance and off-leakage of the kit's devices
+  size     size the sampling network of a design point from the device tables
+  predict  hold the predictions of a sizing against ngspice runs of the sized circuit
   help     print this text
 
 empis COMMAND -help prints the options of a command.}
@@ -13,9 +15,11 @@ empis COMMAND -help prints the options of a command.}
 
 With no options every table is built into build/tables: nfet_01v8_lvt and
 pfet_01v8_lvt at L of 0.35, 0.5 and 1 um, nfet_03v3_nvt at 0.5 and 0.9 um, each
-at tt, ss, ff, sf and fs and at -40, 27 and 85 C, at W = 10 um.
+at tt, ss, ff, sf and fs and at -40, 27 and 85 C, at W = 10 um, and
+cap_mim_m3_1 (square units of 4, 8 and 12 um at the nom, low and high
+capacitor corners). -l, -w, -corner and -temp select FET tables only.
 
-  -device NAME   nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt
+  -device NAME   nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt or cap_mim_m3_1
   -l UM          channel length in um, inside the device's model range
   -w UM          drawn width in um (default 10); other widths go to DIR/DEVICE/wWum/
   -corner C      tt, ss, ff, sf or fs
@@ -69,8 +73,14 @@ proc empis::cli::dispatch {arguments} {
         sweep {
             sweep $arguments
         }
+        size {
+            empis::size::command $arguments
+        }
+        predict {
+            empis::predict::command $arguments
+        }
         default {
-            usage_error "unknown command '$command' (known: sweep, help)"
+            usage_error "unknown command '$command' (known: sweep, size, predict, help)"
         }
     }
 }
@@ -111,12 +121,28 @@ proc empis::cli::sweep {arguments} {
     if {$kit ni [empis::kit::known_kits]} {
         usage_error "sweep: unknown kit '$kit' (known: [join [empis::kit::known_kits] {, }])" $sweep_usage
     }
-    set devices [empis::kit::device_names]
+    # The capacitor has no L, W, corner or temperature of the FET kind, so
+    # those options narrow the sweep to FETs, and given with it they are an
+    # error rather than ignored
+    set known [empis::kit::known_devices]
+    set narrowing {}
+    foreach {option name} {-l length -w width -corner corner -temp temp} {
+        if {[info exists $name]} {
+            lappend narrowing $option
+        }
+    }
     if {[info exists device]} {
-        if {$device ni $devices} {
-            usage_error "sweep: unknown device '$device' (known: [join $devices {, }])" $sweep_usage
+        if {$device ni $known} {
+            usage_error "sweep: unknown device '$device' (known: [join $known {, }])" $sweep_usage
+        }
+        if {[empis::kit::is_capacitor $device] && [llength $narrowing] > 0} {
+            usage_error "sweep: [join $narrowing {, }] does not apply to $device, which is tabulated at its own capacitor corners" $sweep_usage
         }
         set devices [list $device]
+    } elseif {[llength $narrowing] > 0} {
+        set devices [empis::kit::device_names]
+    } else {
+        set devices $known
     }
     set lengths {}
     if {[info exists length]} {
@@ -163,8 +189,8 @@ proc empis::cli::sweep {arguments} {
     set start [clock milliseconds]
     set cpu_start [children_cpu]
     set written [empis::sweep::run $kit $selection $jobs $out [list apply {{line} {puts $line; flush stdout}}]]
-    set summary [format "empis sweep: %d tables in %s, %.1f s wall, %.2f core-minutes of ngspice, %d jobs" \
-        [llength $written] $out [expr {([clock milliseconds] - $start) / 1000.0}] \
+    set summary [format "empis sweep: %d tables from %d decks in %s, %.1f s wall, %.2f core-minutes of ngspice, %d jobs" \
+        [llength $written] [llength $selection] $out [expr {([clock milliseconds] - $start) / 1000.0}] \
         [expr {([children_cpu] - $cpu_start) / 60.0}] $jobs]
     puts $summary
     empis::sweep::write_file [file join $out sweep.time] "$summary\n"

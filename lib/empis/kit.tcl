@@ -12,6 +12,15 @@ namespace eval empis::kit {
     variable kits {sky130A}
     variable corners {tt ss ff sf fs}
     variable temperatures {-40 27 85}
+
+    # Capacitors are tabulated against the side of a square unit (W = L, in
+    # um) at the kit's capacitor corners, each taken from the library
+    # section that loads its parameter file (ll and hh hold the low and high
+    # capacitance, tt the nominal)
+    variable capacitors {
+        cap_mim_m3_1 {sides {4 8 12}}
+    }
+    variable cap_corners {nom tt low ll high hh}
 }
 
 proc empis::kit::known_kits {} {
@@ -30,6 +39,33 @@ proc empis::kit::device {name key} {
         error "unknown device '$name' (known: [join [device_names] {, }])"
     }
     dict get $devices $name $key
+}
+
+proc empis::kit::capacitor_names {} {
+    variable capacitors
+    dict keys $capacitors
+}
+
+# every device that empis sweep can tabulate, FETs first
+proc empis::kit::known_devices {} {
+    concat [device_names] [capacitor_names]
+}
+
+proc empis::kit::is_capacitor {name} {
+    expr {$name in [capacitor_names]}
+}
+
+proc empis::kit::capacitor {name key} {
+    variable capacitors
+    if {![dict exists $capacitors $name]} {
+        error "unknown capacitor '$name' (known: [join [capacitor_names] {, }])"
+    }
+    dict get $capacitors $name $key
+}
+
+proc empis::kit::cap_corner_names {} {
+    variable cap_corners
+    dict keys $cap_corners
 }
 
 proc empis::kit::model_name {device} {
@@ -65,45 +101,7 @@ proc empis::kit::fet_models {kit corner} {
     if {$corner ni $corners} {
         error "unknown corner '$corner' (known: [join $corners {, }])"
     }
-    set library [library $kit]
-    set channel [open $library r]
-    set text [read $channel]
-    close $channel
-
-    set inside 0
-    set found 0
-    set lines {}
-    set kept {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase "^\\.lib\\s+$corner\$" $line]} {
-            set inside 1
-            set found 1
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp -nocase "^\\.endl" $line]} {
-            break
-        }
-        if {[regexp -nocase {^\.param\s} $line]} {
-            lappend lines $line
-        } elseif {[regexp -nocase {^\.include\s+(\S+)$} $line -> include]} {
-            set include [string trim $include {"'}]
-            if {[regexp {^continuous/(parameters_[a-z_]+|models_global|models_fet)\.spice$} $include]} {
-                set path [file join [file dirname $library] $include]
-                if {![file isfile $path]} {
-                    error "$library: section $corner includes $include, which is missing"
-                }
-                lappend lines ".include $path"
-                lappend kept $include
-            }
-        }
-    }
-    if {!$found} {
-        error "$library: no section .lib $corner"
-    }
+    lassign [section_models $kit $corner {models_global models_fet}] library lines kept
     foreach required {continuous/models_global.spice continuous/models_fet.spice} {
         if {$required ni $kept} {
             error "$library: section $corner does not include $required"
@@ -113,4 +111,72 @@ proc empis::kit::fet_models {kit corner} {
         error "$library: section $corner includes no FET parameter file"
     }
     join $lines \n
+}
+
+# Model lines for a capacitor deck at one capacitor corner, cut from its
+# section in the same way. models_global stays because it defines the MIM
+# matching constant, and it needs every parameter file of the section.
+proc empis::kit::cap_models {kit corner} {
+    variable cap_corners
+    if {![dict exists $cap_corners $corner]} {
+        error "unknown capacitor corner '$corner' (known: [join [cap_corner_names] {, }])"
+    }
+    set section [dict get $cap_corners $corner]
+    lassign [section_models $kit $section {models_global models_capacitors}] library lines kept
+    foreach required {continuous/models_global.spice continuous/models_capacitors.spice} {
+        if {$required ni $kept} {
+            error "$library: section $section does not include $required"
+        }
+    }
+    if {[lsearch -glob $kept continuous/parameters_cap_*] < 0} {
+        error "$library: section $section includes no capacitor parameter file"
+    }
+    join $lines \n
+}
+
+# The .param lines of one section of the combined library and the includes
+# among its parameter files and the named model files, as
+# {library lines kept}
+proc empis::kit::section_models {kit section models} {
+    set library [library $kit]
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+
+    set wanted "^continuous/(parameters_\[a-z_\]+|[join $models |])\\.spice\$"
+    set inside 0
+    set found 0
+    set lines {}
+    set kept {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.lib\\s+$section\$" $line]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\.endl} $line]} {
+            break
+        }
+        if {[regexp -nocase {^\.param\s} $line]} {
+            lappend lines $line
+        } elseif {[regexp -nocase {^\.include\s+(\S+)$} $line -> include]} {
+            set include [string trim $include {"'}]
+            if {[regexp $wanted $include]} {
+                set path [file join [file dirname $library] $include]
+                if {![file isfile $path]} {
+                    error "$library: section $section includes $include, which is missing"
+                }
+                lappend lines ".include $path"
+                lappend kept $include
+            }
+        }
+    }
+    if {!$found} {
+        error "$library: no section .lib $section"
+    }
+    list $library $lines $kept
 }

@@ -9,6 +9,9 @@ namespace eval empis::table {
     # Ron and the leakage move exponentially with VGS in weak inversion, so
     # they are interpolated in their logarithm
     variable logarithmic {ron_ohm_um ioff_0v25_a_um ioff_0v7_a_um ioff_1v3_a_um ioff_1v4_a_um}
+
+    # Relative distance of a tabulated MIM unit from the area-and-edge fit
+    variable mim_tolerance 1e-3
 }
 
 proc empis::table::fail {path message} {
@@ -310,4 +313,115 @@ proc empis::table::worst {handles column sense vin vgs vsb} {
         lappend pairs $handle [lookup $handle $column $vin $vgs $vsb]
     }
     pick $sense $pairs
+}
+
+# Capacitance in F of a square MIM unit of side_um at one capacitor corner.
+# A square unit follows C = ca (s + dw)^2, so sqrt(C) is a straight line in
+# the side. The line is fitted by least squares through the sides of the
+# table, and a table whose points stray from it is refused rather than
+# interpolated.
+proc empis::table::mim_unit {path corner side_um} {
+    variable mim_tolerance
+    if {![file isfile $path]} {
+        fail $path "no such table"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set header {}
+    set line_number 0
+    set sides {}
+    set seen_corners {}
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$header eq ""} {
+            set header $fields
+            foreach column {cap_corner side_um c_f} {
+                set index($column) [lsearch -exact $header $column]
+                if {$index($column) < 0} {
+                    fail $path "no column $column"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            fail $path "line $line_number has [llength $fields] fields, the header has [llength $header]"
+        }
+        set row_corner [lindex $fields $index(cap_corner)]
+        foreach column {side_um c_f} {
+            set value [lindex $fields $index($column)]
+            if {![finite $value] || $value <= 0} {
+                fail $path "line $line_number: $column is '$value', not a positive number"
+            }
+        }
+        if {$row_corner ni $seen_corners} {
+            lappend seen_corners $row_corner
+        }
+        if {$row_corner ne $corner} {
+            continue
+        }
+        set side [expr {double([lindex $fields $index(side_um)])}]
+        if {[dict exists $sides $side]} {
+            fail $path [format "line %d repeats the side of %g um at corner %s" $line_number $side $corner]
+        }
+        dict set sides $side [expr {double([lindex $fields $index(c_f)])}]
+    }
+    if {$header eq ""} {
+        fail $path "empty table"
+    }
+    if {$corner ni $seen_corners} {
+        fail $path "no corner '$corner' (the table has: [join $seen_corners {, }])"
+    }
+    if {[dict size $sides] < 2} {
+        fail $path "corner $corner has [dict size $sides] side, so no line can be fitted"
+    }
+    if {![finite $side_um]} {
+        fail $path "side of '$side_um' um is not a number"
+    }
+    set ordered [lsort -real [dict keys $sides]]
+    set first [lindex $ordered 0]
+    set last [lindex $ordered end]
+    if {!($side_um >= $first - 1e-9 && $side_um <= $last + 1e-9)} {
+        fail $path [format "side of %s um is outside the tabulated sides at corner %s (%g um to %g um)" $side_um $corner $first $last]
+    }
+
+    # least squares of sqrt(C) against the side
+    set count [dict size $sides]
+    set sum_s 0.0
+    set sum_r 0.0
+    dict for {side capacitance} $sides {
+        set sum_s [expr {$sum_s + $side}]
+        set sum_r [expr {$sum_r + sqrt($capacitance)}]
+    }
+    set mean_s [expr {$sum_s / $count}]
+    set mean_r [expr {$sum_r / $count}]
+    set sxx 0.0
+    set sxr 0.0
+    dict for {side capacitance} $sides {
+        set sxx [expr {$sxx + ($side - $mean_s) ** 2}]
+        set sxr [expr {$sxr + ($side - $mean_s) * (sqrt($capacitance) - $mean_r)}]
+    }
+    set slope [expr {$sxr / $sxx}]
+    set offset [expr {$mean_r - $slope * $mean_s}]
+
+    # the unit farthest from the fit is named, the smaller side on a tie
+    set worst_side ""
+    foreach side $ordered {
+        set fit [expr {($slope * $side + $offset) ** 2}]
+        set deviation [expr {[dict get $sides $side] / $fit - 1.0}]
+        if {$worst_side eq "" || abs($deviation) > abs($worst)} {
+            set worst_side $side
+            set worst $deviation
+        }
+    }
+    if {abs($worst) > $mim_tolerance} {
+        fail $path [format "the table does not follow the area-and-edge model: at corner %s the %g um unit is %+.3f %% off the fit" \
+            $corner $worst_side [expr {100.0 * $worst}]]
+    }
+    expr {($slope * $side_um + $offset) ** 2}
 }

@@ -9,6 +9,7 @@ T {supplies} -40 -200 0 0 0.4 0.4 {}
 T {clocks} 480 -200 0 0 0.4 0.4 {}
 T {device under test} -40 330 0 0 0.4 0.4 {}
 T {readout} 760 330 0 0 0.4 0.4 {}
+T {reset 1.5 ns before the middle of the gap between PH1 and PH2, transfer from PH2 rise + 2 ns to PH2 fall - 2 ns, each edge at least 1 ns from a clock edge} 760 380 0 0 0.3 0.3 {}
 T {inputs} 1740 -200 0 0 0.4 0.4 {}
 T {csample is the nominal Cs, cs_units MIM units of (unit_w + 0.15) um square at 2 fF/um2} -40 1000 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=vdd}
@@ -82,13 +83,13 @@ C {gnd.sym} 0 60 0 0 {name=l2 lab=0}
 C {vsource.sym} 160 0 0 0 {name=vss value=0 savecurrent=false}
 C {lab_pin.sym} 160 -60 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {gnd.sym} 160 60 0 0 {name=l4 lab=0}
-C {vsource.sym} 320 0 0 0 {name=vcm value=\{vdd/2\} savecurrent=false}
+C {vsource.sym} 320 0 0 0 {name=vcm value=\{vcm\} savecurrent=false}
 C {lab_pin.sym} 320 -60 0 1 {name=l5 sig_type=std_logic lab=vcm}
 C {gnd.sym} 320 60 0 0 {name=l6 lab=0}
-C {vsource.sym} 520 0 0 0 {name=vph1 value="pulse(0 \{vdd\} 0 1n 1n 114n \{tper\})" savecurrent=false}
+C {vsource.sym} 520 0 0 0 {name=vph1 value="pulse(0 \{vdd\} \{ph1_delay\} \{clock_edge\} \{clock_edge\} \{ph1_width\} \{tper\})" savecurrent=false}
 C {lab_pin.sym} 520 -60 0 1 {name=l7 sig_type=std_logic lab=ph1}
 C {gnd.sym} 520 60 0 0 {name=l8 lab=0}
-C {vsource.sym} 820 0 0 0 {name=vph2 value="pulse(0 \{vdd\} 125n 1n 1n 114n \{tper\})" savecurrent=false}
+C {vsource.sym} 820 0 0 0 {name=vph2 value="pulse(0 \{vdd\} \{ph2_delay\} \{clock_edge\} \{clock_edge\} \{ph2_width\} \{tper\})" savecurrent=false}
 C {lab_pin.sym} 820 -60 0 1 {name=l9 sig_type=std_logic lab=ph2}
 C {gnd.sym} 820 60 0 0 {name=l10 lab=0}
 C {sampler.sym} 300 600 0 0 {name=xdut}
@@ -151,27 +152,31 @@ C {lab_pin.sym} 1900 700 0 1 {name=l54 sig_type=std_logic lab=qn}
 C {gnd.sym} 1900 820 0 0 {name=l55 lab=0}
 C {lab_pin.sym} 1820 760 0 0 {name=l56 sig_type=std_logic lab=rst}
 C {gnd.sym} 1840 780 0 0 {name=l57 lab=0}
-C {vsource.sym} 1120 0 0 0 {name=vrst value="pulse(0 1 119n 0.5n 0.5n 1.5n \{tper\})" savecurrent=false}
+C {vsource.sym} 1120 0 0 0 {name=vrst value="pulse(0 1 \{rst_delay\} \{read_edge\} \{read_edge\} \{rst_width\} \{tper\})" savecurrent=false}
 C {lab_pin.sym} 1120 -60 0 1 {name=l58 sig_type=std_logic lab=rst}
 C {gnd.sym} 1120 60 0 0 {name=l59 lab=0}
-C {vsource.sym} 1420 0 0 0 {name=vxfer value="pulse(0 1 127n 0.5n 0.5n 110.5n \{tper\})" savecurrent=false}
+C {vsource.sym} 1420 0 0 0 {name=vxfer value="pulse(0 1 \{xfer_delay\} \{read_edge\} \{read_edge\} \{xfer_end-xfer_delay-read_edge\} \{tper\})" savecurrent=false}
 C {lab_pin.sym} 1420 -60 0 1 {name=l60 sig_type=std_logic lab=xfer}
 C {gnd.sym} 1420 60 0 0 {name=l61 lab=0}
-C {vsource.sym} 1780 0 0 0 {name=vinp value="sin(\{vdd/2\} \{amp\} \{fin\})" savecurrent=false}
+C {vsource.sym} 1780 0 0 0 {name=vinp value="sin(\{vcm\} \{amp\} \{fin\})" savecurrent=false}
 C {lab_pin.sym} 1780 -60 0 1 {name=l62 sig_type=std_logic lab=inp}
 C {gnd.sym} 1780 60 0 0 {name=l63 lab=0}
-C {vsource.sym} 2100 0 0 0 {name=vinn value="sin(\{vdd/2\} \{-amp\} \{fin\})" savecurrent=false}
+C {vsource.sym} 2100 0 0 0 {name=vinn value="sin(\{vcm\} \{-amp\} \{fin\})" savecurrent=false}
 C {lab_pin.sym} 2100 -60 0 1 {name=l64 sig_type=std_logic lab=inn}
 C {gnd.sym} 2100 60 0 0 {name=l65 lab=0}
-C {code_shown.sym} 0 1080 0 0 {name=params only_toplevel=true value="tcleval(.param vdd=0.7 csample=[format %.8g [expr \{$::size(cs_units) * 2e-15 * ($::size(unit_w) + 0.15)**2\}]] fin=\{4e6*5/1024\} amp=0.25
-.param tper=250n)"}
+C {code_shown.sym} 0 1080 0 0 {name=params only_toplevel=true value="tcleval(.param vdd=$::design(vdd) vcm=$::design(vcm) csample=[format %.8g [expr \{$::size(cs_units) * 2e-15 * ($::size(unit_w) + 0.15)**2\}]]
+.param tper=[expr \{1.0 / $::design(clock_hz)\}] clock_edge=$::design(edge_ns)n
+.param ph1_delay=$::design(ph1_rise_ns)n ph1_width=[expr \{$::design(ph1_fall_ns) - $::design(ph1_rise_ns) - $::design(edge_ns)\}]n
+.param ph2_delay=$::design(ph2_rise_ns)n ph2_width=[expr \{$::design(ph2_fall_ns) - $::design(ph2_rise_ns) - $::design(edge_ns)\}]n
+.param read_edge=0.5n rst_width=1.5n rst_delay=[expr \{($::design(ph1_fall_ns) + $::design(edge_ns) + $::design(ph2_rise_ns)) / 2.0 - 1.5\}]n
+.param xfer_delay=[expr \{$::design(ph2_rise_ns) + 2\}]n xfer_end=[expr \{$::design(ph2_fall_ns) - 2\}]n
+.param fin=[expr \{$::design(clock_hz) * 5 / 1024.0\}] amp=[expr \{$::design(input_peak_diff) / 2.0\}])"}
 C {code_shown.sym} 900 1080 0 0 {name=control only_toplevel=true value=".model readsw sw vt=0.5 vh=0.05 ron=100 roff=1e10
+.tran \{tper\} \{1040*tper\} 0 \{tper/31\}
 .control
 set num_threads=1
 option method=gear rshunt=1e12
-let points = 31
-let tmax = 250e-9/points
-tran 250n 260u 0 $&tmax
+run
 let sample = v(qp) - v(qn)
 linearize sample
 set wr_singlescale

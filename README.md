@@ -23,6 +23,7 @@ On a fresh machine these two commands do all the set-up and the work:
     make test     # the project's own tests, then signoff run on what was just built
 
 `make` runs the flow for `designs/sampler_0v7` and ends with `signoff run signoff/sampler.toml`.
+`make DESIGN=FOLDER` runs it for another design point (a folder with its own `design.tcl`).
 `make test` builds the device tables (`make tables`), runs `tclsh tests/all.tcl` (its last line
 counts `N passed, N failed`) and then the same sign-off. CI runs `bash .ci/run`, which calls
 `make test` and prints the bench times and the open items of `signoff/pending`.
@@ -65,7 +66,7 @@ creates.
 
 | Path | Contents |
 |---|---|
-| `bin/empis`, `lib/empis/` | the Empis command and its Tcl package (`empis sweep` so far) |
+| `bin/empis`, `lib/empis/` | the Empis command and its Tcl package (`empis sweep`, `empis size`, `empis predict`) |
 | `designs/sampler_0v7/` | the design point (`design.tcl`) and its committed sizes (`sizes.tcl`) |
 | `xschem/` | `bootstrap_switch` and `sampler` schematics and symbols, `xschemrc` |
 | `xschem/tb/` | the testbenches (`thd`, `boost`, `settle`) |
@@ -92,10 +93,29 @@ table of Ron, gate capacitance and leakage per um of width against VGS and body 
 unless `-w` asks for a drawn width. The format, and what the tables show, are in
 `doc/device_tables.md`.
 
+## Sizing
+
+    tclsh bin/empis size designs/sampler_0v7/design.tcl -out build/sampler
+    tclsh bin/empis predict -design build/sampler/design.tcl -sizing build/sampler \
+        -netlist build/netlist/sampler.spice -out build/predict
+
+`empis size` sizes Cs, Cb and the main switch of a design point from the device tables, checks the
+terminal voltages and writes `sizes.tcl`, `predictions.tcl` and `sizing.md`. The Makefile builds
+`build/sampler/sizes.tcl` with it, and the sign-off holds the committed
+`designs/sampler_0v7/sizes.tcl` equal to it. `empis predict` runs ngspice on the sized schematic
+at the corner of each prediction and holds Ron, the settling time constant and the boosted VGS to
+their bounds. The design point (`design.tcl`) is also the one source of supply, VCM, clock and
+phases for the testbenches and their post-processors, which read `build/sampler/design.tcl` (or
+the file that `EMPIS_DESIGN` names). The equations and their results are in `doc/sizing.md`.
+
+Tests that fail today stay in the suite and are listed, with their figure and reason, in
+`tests/misses`. `tests/all.tcl` counts them as misses and fails when a listed test passes.
+
 ## CI
 
 `.ci/run` installs tcl8.6 and gnuplot-nox where they are missing, makes `$HOME/.xschem`, runs
-`make test`, and prints the sweep time of the device tables, the run time of every bench from the
+`make test`, and prints the sweep times of the device tables (the standard set and the main switch's
+finger width), the run time of every bench from the
 sign-off logs and the open items of `signoff/pending`.
 
 A clean clone of commit 0f2b2dd (the repaired boost network), run with an empty HOME under

@@ -424,16 +424,67 @@ which the input source supplies, and not the junction of the top plate. That mat
 the junction is a large part of the figure, that is for the lvt NMOS. These numbers are the first
 input to the native-device study, which has not been run.
 
+## MIM unit capacitor
+
+Every capacitor of the sampler (Cs, Cb and the doubler capacitor) is built from square
+cap_mim_m3_1 units, so the sizing needs the capacitance of one unit of side `unit_w` at each
+capacitor corner. The sweep measures it rather than reading the kit's expressions, and writes
+`build/tables/cap_mim_m3_1.tsv`. After its comment line and header there is one row for each
+corner and side:
+
+| Column | Unit | Contents |
+|---|---|---|
+| cap_corner | | nom, low or high |
+| side_um | µm | side of the square unit (W = L): 4, 8 and 12 µm |
+| c_f | F | capacitance of one unit |
+
+There is one deck for each corner, in its own run folder (`build/tables/run/cap_mim_m3_1_nom` and
+so on). The nominal deck loads the tt section of the combined library, the low deck the ll section
+and the high deck the hh section, each cut to its parameter files, models_global and
+models_capacitors in the same way as the FET decks. Each unit sits on its own source with 1 V AC,
+and its capacitance is the imaginary part of the source current at 1 MHz divided by 2πf. The table
+is written only when all three decks have been read, so a failed corner leaves no table. The three
+decks run with the others in `make tables` and count in its progress line and in `sweep.time`,
+which now gives tables and decks apart, for example `121 tables from 123 decks`.
+`tclsh bin/empis sweep -device cap_mim_m3_1` builds this table alone. The FET options `-l`, `-w`,
+`-corner` and `-temp` are refused with it, and given without `-device` they leave it out.
+
+The kit models a square unit as C = ca·(s + dw)², so the square root of C is a straight line in the
+side. `empis::table::mim_unit` fits that line through the sides of a corner by least squares and
+returns its square at the side asked for. It refuses a table in which any unit lies more than 0.1 %
+from the fit, and a side outside the tabulated 4 µm to 12 µm. The sweep run below gave these units
+at the side of the current layout (6.75 µm), with the kit's parameters for comparison:
+
+| Corner | Library section | ca (fF/µm²) | dw (µm) | Unit of 6.75 µm |
+|---|---|---|---|---|
+| nom | tt | 2.00 | 0.15 | 95.22 fF |
+| low | ll | 1.78 | 0.055 | 82.43 fF |
+| high | hh | 2.23 | 0.245 | 109.11 fF |
+
+ca and dw are sw_cap_mim_ca and sw_cap_mim_dw of the parameter files parameters_cap_nom,
+parameters_cap_low and parameters_cap_high with corner_factor = 1. The hand values
+ca·(6.75 µm + dw)² agree with the table to the digits shown (for example 2 fF/µm² × 6.9² µm² =
+95.22 fF). The values come from `tclsh bin/empis sweep -jobs 3 -out build/tables` on this 8-core
+machine while other simulations shared it, which printed
+
+    empis sweep: 121 tables from 123 decks in build/tables, 79.9 s wall, 2.53 core-minutes of ngspice, 3 jobs
+
+Each capacitor deck took 0.1 s by the sweep's report, and about 0.01 s when ngspice ran one alone,
+so the three add nothing that shows against the FET decks.
+
 ## Build
 
-`make tables` runs the 120 decks of the standard set, at most one a core. The sweep prints its
+`make tables` runs the 123 decks of the standard set (120 FET decks and three capacitor decks), at
+most one a core, and then the 15 decks of the main switch at its finger width (`-w 2`) into
+`build/tables/finger`, whose tables it copies beside the others. Each sweep prints its
 wall time and the CPU time of its ngspice processes (read from `/proc`) and writes the same line to
-`build/tables/sweep.time`, which `.ci/run` prints. On this 8-core machine, with the sweep held to
+`sweep.time` in its output folder, and `.ci/run` prints both. On this 8-core machine, with the sweep held to
 six cores by `taskset -c 2-7 make tables plots`, the line read:
 
     empis sweep: 120 tables in build/tables, 63.7 s wall, 3.87 core-minutes of ngspice, 6 jobs
 
-so the tables cost about 4 core-minutes. A clean clone run of `.ci/run` held to two cores
+so the tables cost about 4 core-minutes (the lines below were printed before the capacitor decks
+and the finger sweep were added). A clean clone run of `.ci/run` held to two cores
 (`taskset -c 0,1`, commit 78c3f32, otherwise idle machine) printed
 
     empis sweep: 120 tables in build/tables, 122.4 s wall, 3.56 core-minutes of ngspice, 2 jobs

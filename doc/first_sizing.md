@@ -1,11 +1,10 @@
 # First sizing of the 0.7 V sampler
 
-The design point is `designs/sampler_0v7/design.tcl` (supply, clock, band, OSR, input range and
-phases), and a test holds the clock sources of every testbench to it. The sizes in
-`designs/sampler_0v7/sizes.tcl` were calculated by hand from the equations of the
-plan, as corrected by its design review, and then changed where the first transient runs showed
-that the hand calculation left something out. `empis size` will replace both steps. This note keeps
-the numbers, so that a later change in the tables or the equations can be traced.
+The first sizes of the block were calculated by hand from the equations of the plan, as corrected
+by its design review, and then changed where the first transient runs showed that the hand
+calculation left something out. `empis size` has since replaced both steps (`doc/sizing.md`), and
+`designs/sampler_0v7/sizes.tcl` is now its output. This note keeps the hand numbers, so that the
+change can be traced.
 
 Every device figure below comes from a one-device ngspice operating point on the kit's models
 (`libs.tech/combined/sky130.lib.spice`). The runs named "prototype" were transient runs of the

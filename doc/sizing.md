@@ -1,0 +1,156 @@
+# Sizing
+
+`empis size` turns a design point into the sizes that the schematic, the layout and the benches
+read. It reads the device tables, sizes Cs, Cb and the main switch, checks the terminal voltages,
+and writes three files into its output folder (`build/sampler` for `make`):
+
+    tclsh bin/empis size designs/sampler_0v7/design.tcl -tables build/tables -out build/sampler
+
+| File | Contents |
+|---|---|
+| `sizes.tcl` | the `::size` array, computed and fixed sizes together |
+| `predictions.tcl` | the `::prediction` array that `empis predict` holds against ngspice |
+| `sizing.md` | each equation with the numbers that went in and came out, the corner that decided it and the margin |
+
+The committed `designs/sampler_0v7/sizes.tcl` is a copy of the built one, and a `[[rebuilt]]` entry
+of the sign-off holds the two equal, so a change in the tables or the equations shows in review. A
+design point that no size can meet stops with the equation and the corner that failed, and no file
+is written. One run takes about 25 s of one core.
+
+## Design point
+
+`design.tcl` holds two arrays. `::design` is the supply, clock, phases, input range, the targets of
+the equations and the wiring allowance. `::fixed` holds the sizes that no equation computes: the
+clock drivers, the doubler and the small devices of the boost network, as the boost-network repair
+left them (`doc/boost_network.md`). The testbenches and the post-processors read their supply, VCM,
+period and phase edges from the same file.
+
+| Key | Value | Used by |
+|---|---|---|
+| noise_target_uvrms | 17.5 | Cs |
+| vgs_target_fraction | 0.85 | Cb (0.85·VDD at the end of track, top of the input range) |
+| settle_error, gate_rise_ns, tau_fraction | 1e-4, 7 ns, 0.83 | main switch width |
+| main_finger_w | 2 µm | the main switch is drawn in whole fingers of this width |
+| wire_*_ff | 17.6, 4.0, 18.6, 63.8, 59.8 fF | wiring allowance of Cb and the settling load |
+
+The plan asks for 17 µVrms. At the kit's low capacitor corner a 6.75 µm unit is 82.4 fF, 13.4 %
+under its nominal 95.2 fF (the plan took 11 %), so 17 µVrms needs 4.15 units. We tried five units
+(run eq1 below): the settle bench on the extracted layout then read 0.023 % to 0.034 % on the
+upward step at every corner, where four units read 0.0043 % at worst, and the schematic netlist of
+the same sizes read 0.0009 % at tt. The cause in the five-unit layout was not traced. A sixth unit
+would take the area past its row. The target is therefore 17.5 µVrms, which four units meet with
+17.3 µVrms at 85 °C and the low corner.
+
+The wiring allowance is the capacitance that the schematic lacks. `studies/sizing/wiring.tcl`
+reads it from an extracted netlist and sorts every parasitic capacitor of the boosted gate, the Cb
+top plate and the Cs top plate by what sits at its other end: nets that keep their voltage from hold
+to track (supplies, VCM, the inputs and the clocks), and nets that sit at VSS in hold and follow the
+input in track (the Cb bottom plate, the switch body and the Cs top plate). The values in
+`design.tcl` are the mean of the two halves of the sign-off extraction of commit 692f946. Most of
+`wire_top_follow_ff` is one coupling of 63 fF between the two plates of Cb, which acts as more Cb.
+
+## Equations
+
+Each equation is a procedure of `lib/empis/size.tcl`, and each takes its worst case from the
+tables: every process and temperature of the kit, and for the width all three capacitor corners.
+
+**Cs** is 2kT/(OSR·vn²) at the hottest temperature, in whole units at the low capacitor corner. The
+unit comes from the capacitor table of `empis sweep` (`doc/device_tables.md`).
+
+**Cb** comes from the charge that the boosted node (gate and Cb top plate) keeps from hold to
+track. In the form of the plan, VGS = (Cb·VDD − Cpg·Vin)/(Cb + Cp). The sizing does not use
+small-signal capacitances, which read VGS about 25 mV low (case T-1 of the review table). It
+integrates the tables' cgg and cgb along the path from hold to track for each device on the node:
+for the main, plate and body switches the body first rises to the input at the hold VGS and then the
+gate rises at VSB = 0. The connect PMOS hands the node the opposite of its gate charge, and the
+clamp about half of its gate charge less the part on its body, because the model splits the channel
+charge evenly at VDS = 0. The wiring allowance adds its share, and the clamp's off-current from the
+leakage columns lowers VGS until the boost bench samples it, 2 ns before PH1 falls. Junction
+capacitance is in no table (and not in the schematic netlist), and the helper and discharge
+transistors, which add mostly junction, are left out. Cb is then the expression turned round at
+the target, Cb = Q/(VDD − VGS), in whole units.
+
+**The main switch width** follows from the settling budget. The track window is 115 − 7 = 108 ns,
+0.01 % needs 9.21 time constants, so τ must stay under 11.73 ns, and we design for 0.83 of that,
+9.73 ns. For each corner, capacitor corner and five input levels, Ron is read from the 2 µm table
+at the start VGS of the charge balance with the body following the source (VSB = 0), and
+τ = (Ron_main + Ron_bottom)·(Cs + Cout). The bottom-plate switch is read at the doubled clock,
+2·Cd·VDD/(Cd + Cg). The width grows from one finger until the width needed, with the Cb that its own
+gate charge needs, fits. A width that only grows cannot cycle between two finger counts, which the
+first version of the loop did (4 µm with 10 Cb units wanted 2 µm, and 2 µm with 9 units wanted 4).
+
+**Terminal voltages** are bounded statically. Each net has a range (supplies and VCM at their
+value, the boosted gate and the Cb top plate up to VDD plus the largest start VGS over the corners,
+the doubled clock and the doubler node up to 2·VDD, every other net from VSS to VDD), and each
+terminal pair of each device of the schematic is bounded by its two ranges. The check fails above
+`vmax_v` (1.8 V). The device list of the sizing is held equal to the schematic netlist by a test.
+
+## Result for the 0.7 V sampler
+
+`empis size` of the design point gives four units of Cs, ten of Cb and a main switch of 4 µm in
+two fingers, against 4, 12 and 10 µm in five fingers of the hand sizes. The decisions are printed
+in `build/sampler/sizing.md`:
+
+| Size | Hand | Sized | Decided at | Margin |
+|---|---|---|---|---|
+| cs_units | 4 | 4 | 85 °C, cap low | 17.3 µVrms against the 17.5 µVrms target |
+| cb_units | 12 | 10 | fs 85 °C, cap low, 0.6 V | 0.602 V at the end of track against 0.595 V |
+| main_w | 10 µm, 5 fingers | 4 µm, 2 fingers | fs −40 °C, cap low, 0.6 V | τ 5.1 ns against 9.73 ns |
+
+The hand sizes drew the main switch at twice its settling width for a pedestal mechanism that the
+first prototype runs showed (`doc/first_sizing.md`). On the repaired boost network that mechanism
+is gone. On the extracted layout a narrower switch settles better and draws less current, because
+its gate takes less charge from Cb. These runs were made with `studies/boost_network/attempt.sh`
+on copies of commit 8d40857 with the sizes named, boost and settle at the six corners; THD was
+not run:
+
+| Run | Sizes | boost_current fs_hot (µA) | boost_vgs least (V) | phase_order least (ns) | settling worst (%) |
+|---|---|---|---|---|---|
+| A13 (committed) | Cs 4, Cb 12, 10 µm | 4.72 | 0.610 | 1.21 (sf_cold) | 0.0068 (sf_cold) |
+| w4 | Cs 4, Cb 12, 4 µm | 4.64 | 0.617 | 1.17 (ff_hot) | 0.0052 (sf_cold) |
+| w6 | Cs 4, Cb 12, 6 µm | 4.67 | 0.615 | 1.21 (ff_hot) | 0.0060 (sf_cold) |
+| w8 | Cs 4, Cb 12, 8 µm | 4.70 | 0.613 | 1.23 (ff_hot) | 0.0062 (sf_cold) |
+| eq1 | Cs 5, Cb 10, 4 µm | 4.68 | 0.602 | 1.19 (ff_hot) | 0.034 (fs_cold) |
+| eq2 (sized) | Cs 4, Cb 10, 4 µm | 4.63 | 0.603 | 1.16 (ff_hot) | 0.0043 (sf_cold) |
+
+The least phase_order margin moves to the bottom-plate step at ff_hot as the main switch narrows,
+because its gate discharges faster. The sign-off figures of the sized block are in the closing
+record of the change that committed them.
+
+## Predictions against ngspice
+
+`empis predict` runs the schematic netlist with the wiring allowance added as bench capacitors, at
+the corner that decided each prediction, with DC inputs for Ron and VGS and a step in hold for τ.
+Ron is 1/gds of the main switch 10 ns before PH1 falls, VGS is V(GP) − V(INP) 2 ns before it, and
+τ is a log-linear fit of V(INP) − V(SP) from 20 % to 0.5 % of its step once the gate has risen. The
+bounds are 20 % for Ron and τ and 10 mV for VGS, with the sign of the VGS slope. From the run of
+`tests/predictions.test` on the sized design:
+
+| Figure | Corner | Input | Predicted | ngspice | Error |
+|---|---|---|---|---|---|
+| Ron | fs −40 °C, cap low | 0.1 V | 6.87 kΩ | 6.21 kΩ | +10.6 % |
+| Ron | fs −40 °C, cap low | 0.6 V | 12.11 kΩ | 10.76 kΩ | +12.6 % |
+| τ | fs −40 °C, cap low | VCM to 0.6 V | 5.09 ns | 3.93 ns | +29.7 %, miss |
+| VGS | fs 85 °C, cap low | 0.1 V | 639.1 mV | 656.1 mV | −17.0 mV, miss |
+| VGS | fs 85 °C, cap low | 0.6 V | 601.7 mV | 612.9 mV | −11.2 mV, miss |
+
+Two causes are known. The clamp still conducts from VDD while the gate rises at the start of
+track: an ngspice run of the VGS deck at 0.6 V with a 0 V source in the clamp's VDD lead measured
+6.7 fC into the node in the first 20 ns of track, about 7 mV of VGS, and then 14.9 fC out over the
+rest of track, the droop that the sizing models. And the gate's rise lifts the main switch's body
+above its source for about 10 ns, so Ron is lower early in the fit window than the settled Ron
+that the prediction uses: the two halves of the fit give 3.3 ns and 4.4 ns. The VGS and τ misses
+are listed in `tests/misses`. Each prediction also has a planted patch in `tests/faults/` that
+doubles it, and `tests/predictions.test` shows that each doubled prediction fails its comparison
+with the sizes unchanged.
+
+The schematic used to draw the main switch as W = 10 µm with nf = 5, while the layout draws five
+2 µm transistors. The kit's threshold shift depends on the instance width, so the two are not the
+same device: at fs and −40 °C, VGS 0.66 V, the nf form read 2.28 kΩ and five 2 µm fingers 2.87 kΩ.
+The schematic now draws one finger repeated with m (W = 2, m = 5 for the hand sizes), which reads
+the same as the five fingers.
+
+## Other design points
+
+`tests/cases/sampler_0v8/design.tcl` is a design point of the tests at 0.8 V and 2 MHz.
+`tests/size.test` sizes it and checks that the sizes move as the equations say.
