@@ -123,23 +123,27 @@ record of the change that committed them.
 the corner that decided each prediction, with DC inputs for Ron and VGS and a step in hold for τ.
 Ron is 1/gds of the main switch 10 ns before PH1 falls, VGS is V(GP) − V(INP) 2 ns before it, and
 τ is a log-linear fit of V(INP) − V(SP) from 20 % to 0.5 % of its step once the gate has risen. The
-bounds are 20 % for Ron and τ and 10 mV for VGS, with the sign of the VGS slope. From the run of
-`tests/predictions.test` on the sized design:
+bounds are 20 % for Ron and τ and 10 mV for VGS, with the sign of the VGS slope. From a run of
+`empis predict` on the build of commit 8f66287:
 
 | Figure | Corner | Input | Predicted | ngspice | Error |
 |---|---|---|---|---|---|
-| Ron | fs −40 °C, cap low | 0.1 V | 6.87 kΩ | 6.21 kΩ | +10.6 % |
-| Ron | fs −40 °C, cap low | 0.6 V | 12.11 kΩ | 10.76 kΩ | +12.6 % |
-| τ | fs −40 °C, cap low | VCM to 0.6 V | 5.09 ns | 3.93 ns | +29.7 %, miss |
-| VGS | fs 85 °C, cap low | 0.1 V | 639.1 mV | 656.1 mV | −17.0 mV, miss |
-| VGS | fs 85 °C, cap low | 0.6 V | 601.7 mV | 612.9 mV | −11.2 mV, miss |
+| Ron | fs −40 °C, cap low | 0.1 V | 6.87 kΩ | 6.28 kΩ | +9.4 % |
+| Ron | fs −40 °C, cap low | 0.225 V | 7.68 kΩ | 7.17 kΩ | +7.1 % |
+| Ron | fs −40 °C, cap low | 0.35 V | 8.90 kΩ | 8.23 kΩ | +8.1 % |
+| Ron | fs −40 °C, cap low | 0.475 V | 10.38 kΩ | 9.51 kΩ | +9.0 % |
+| Ron | fs −40 °C, cap low | 0.6 V | 12.11 kΩ | 11.08 kΩ | +9.3 % |
+| τ | fs −40 °C, cap low | VCM to 0.6 V | 5.10 ns | 4.04 ns | +26.2 %, miss |
+| VGS | fs 85 °C, cap low | 0.1 V | 639.1 mV | 655.7 mV | −16.6 mV, miss |
+| VGS | fs 85 °C, cap low | 0.6 V | 601.7 mV | 611.6 mV | −10.0 mV, at the bound |
+| VGS slope | fs 85 °C, cap low | 0.1 V to 0.6 V | −37.4 mV | −44.1 mV | same sign |
 
 Two causes are known. The clamp still conducts from VDD while the gate rises at the start of
 track: an ngspice run of the VGS deck at 0.6 V with a 0 V source in the clamp's VDD lead measured
 6.7 fC into the node in the first 20 ns of track, about 7 mV of VGS, and then 14.9 fC out over the
 rest of track, the droop that the sizing models. And the gate's rise lifts the main switch's body
 above its source for about 10 ns, so Ron is lower early in the fit window than the settled Ron
-that the prediction uses: the two halves of the fit give 3.3 ns and 4.4 ns. The VGS and τ misses
+that the prediction uses: the two halves of the fit give 3.37 ns and 4.57 ns. The VGS and τ misses
 are listed in `tests/misses`. Each prediction also has a planted patch in `tests/faults/` that
 doubles it, and `tests/predictions.test` shows that each doubled prediction fails its comparison
 with the sizes unchanged.
