@@ -28,8 +28,8 @@ the row says so, and the step is on the pending list (``signoff/pending``).
        ``tests/size.test`` size-3.1 to size-3.3: the charge balance of ``empis size`` solves the full
        expression, and VGS falls with the input by Cpg/(Cb+Cp) a volt. ``tests/predictions.test``
        predictions-1.7 to predictions-1.9: the VGS prediction at 0.1 V and 0.6 V and the sign of its
-       slope against ngspice runs of the sized circuit. The 0.6 V case and the slope hold, the 0.1 V
-       case is a listed miss (``tests/misses``) at −16.6 mV, and predictions-2.predict_vgs_double
+       slope against ngspice runs of the sized circuit. The 0.6 V case (by 0.05 mV) and the slope hold, the 0.1 V
+       case is a listed miss (``tests/misses``) at −14.6 mV, and predictions-2.predict_vgs_double
        shows that a doubled prediction fails.
    * - DR-2
      - One 0.7 V gate delay at ss and −40 °C is 2 ns to 3.5 ns, as long as the gaps set at the pins,
@@ -166,7 +166,7 @@ errs by at most 4.2 %) and reported the four cases below.
      - ``empis size`` balances the gate charge along that path (``node_charge`` in
        ``lib/empis/size.tcl``). ``tests/predictions.test`` predictions-1.7 to predictions-1.9 hold
        the result against ngspice at 0.1 V and 0.6 V with the body following (the 0.1 V case is a
-       listed miss at −16.6 mV). The 0.35 V case and the body on VSS are not run.
+       listed miss at −14.6 mV). The 0.35 V case and the body on VSS are not run.
    * - T-2
      - Per-µm figures at W = 10 µm misrepresent narrow devices. At fs and 85 °C a 0.42/0.35 µm
        pfet_01v8_lvt leaks 3.6 times what the 10 µm table gives per µm, and at fs and −40 °C a

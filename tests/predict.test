@@ -330,10 +330,10 @@ test predict-5.6 {the fit of an exponential returns its time constant} -body {
 } -result 5.000000
 
 foreach {number first second outcome} {
-    1 5.0 7.49 pass
-    2 5.0 7.51 error
-    3 7.49 5.0 pass
-    4 7.51 5.0 error
+    1 5.0 5.49 pass
+    2 5.0 5.51 error
+    3 5.49 5.0 pass
+    4 5.51 5.0 error
 } {
     test predict-5.7.$number "halves of $first ns and $second ns: $outcome" -body {
         lassign [decay $first $second] times values
@@ -345,16 +345,16 @@ foreach {number first second outcome} {
     } -result $outcome
 }
 
-# The step of 0.25 V settles from 1751 ns with a time constant of 5 ns, and
-# the gate rises in the time given
-set settling {inp {expr {0.6}} sp {expr {$t < 1 ? 0.35 : 0.6 - 0.25 * exp(-($t - 1) / 5.0)}}}
+# The step of 0.25 V settles from 1751 ns with a time constant of 5 ns, the
+# body sits at the input, and the gate rises in the time given
+set settling {inp {expr {0.6}} sp {expr {$t < 1 ? 0.35 : 0.6 - 0.25 * exp(-($t - 1) / 5.0)}} bd {expr {0.6}}}
 
-test predict-5.8 {tau is fitted from 20 % to 0.5 % of the step once the gate is up} -body {
+test predict-5.8 {tau is fitted from 20 % to 0.02 % of the step once the gate is up} -body {
     set figures [empis::predict::measure_tau [record [concat $settling {gp {expr {$t < 1 ? 0.0 : $t < 3 ? 0.6 + 0.6 * ($t - 1) / 2 : 1.2}}}]] $design]
     dict with figures {}
     format "%.4f ns from %.2f ns to %.2f ns, halves %.4f ns and %.4f ns" [expr {$tau * 1e9}] \
         [expr {($from - $start) * 1e9}] [expr {($to - $start) * 1e9}] [expr {$first * 1e9}] [expr {$second * 1e9}]
-} -result {5.0000 ns from 9.05 ns to 27.49 ns, halves 5.0000 ns and 5.0000 ns}
+} -result {5.0000 ns from 9.05 ns to 43.59 ns, halves 5.0000 ns and 5.0000 ns}
 
 test predict-5.9 {the window opens only when the gate is up} -body {
     set figures [empis::predict::measure_tau [record [concat $settling {gp {expr {$t < 12 ? 0.6 + 0.6 * $t / 12 : 1.2}}}]] $design]
@@ -362,16 +362,36 @@ test predict-5.9 {the window opens only when the gate is up} -body {
 } -result {from 11.88 ns}
 
 test predict-5.10 {a gate that rises after the error has settled is an error} -body {
-    empis::predict::measure_tau [record [concat $settling {gp {expr {$t < 40 ? 0.6 + 0.6 * $t / 40 : 1.2}}}]] $design
-} -returnCodes error -match glob -result {the gate rises to within 1 % of its final VGS only 39.6 ns after the PH1 rise*}
+    empis::predict::measure_tau [record [concat $settling {gp {expr {$t < 50 ? 0.6 + 0.6 * $t / 50 : 1.2}}}]] $design
+} -returnCodes error -match glob -result {the gate rises to within 1 % of its final VGS only 49.5 ns after the PH1 rise*}
 
 test predict-5.11 {a track phase without a step is an error} -body {
     empis::predict::measure_tau [record {inp {expr {0.6}} sp {expr {0.6}} gp {expr {1.2}}}] $design
 } -returnCodes error -result {V(inp) - V(sp) is 0 mV at the PH1 rise, so there is no step to settle}
 
-test predict-5.12 {an error that does not settle to 0.5 % before PH1 falls is an error} -body {
-    empis::predict::measure_tau [record {inp {expr {0.6}} sp {expr {0.6 - 0.25 * exp(-$t / 50.0)}} gp {expr {1.2}}}] $design
-} -returnCodes error -result {V(inp) - V(sp) does not fall to 0.5 % of its start before PH1 falls}
+test predict-5.12 {an error that does not settle to 0.02 % before PH1 falls is an error} -body {
+    empis::predict::measure_tau [record {inp {expr {0.6}} sp {expr {0.6 - 0.25 * exp(-$t / 50.0)}} gp {expr {1.2}} bd {expr {0.6}}}] $design
+} -returnCodes error -result {V(inp) - V(sp) does not fall to 0.02 % of its start before PH1 falls}
+
+# The body is lifted 0.2 V above the input and comes back with the time
+# constant given, so it is within 1 mV at that constant times ln(200)
+proc lifted {constant} {
+    list inp {expr {0.6}} sp {expr {$t < 1 ? 0.35 : 0.6 - 0.25 * exp(-($t - 1) / 5.0)}} \
+        gp {expr {$t < 1 ? 0.0 : $t < 3 ? 0.6 + 0.6 * ($t - 1) / 2 : 1.2}} bd "expr {0.6 + 0.2 * exp(-\$t / $constant)}"
+}
+
+test predict-5.13 {the window opens only when the body is back within 1 mV of the input} -body {
+    set figures [empis::predict::measure_tau [record [lifted 3.0]] $design]
+    format "from %.2f ns, tau %.4f ns" [expr {([dict get $figures from] - [dict get $figures start]) * 1e9}] [expr {[dict get $figures tau] * 1e9}]
+} -result {from 15.89 ns, tau 5.0000 ns}
+
+test predict-5.14 {a body that comes back only after the error has settled is an error} -body {
+    empis::predict::measure_tau [record [lifted 10.0]] $design
+} -returnCodes error -match glob -result {the body comes back within 1 mV of the input only 52.98 ns after the PH1 rise*}
+
+test predict-5.15 {a body that stays lifted is an error} -body {
+    empis::predict::measure_tau [record {inp {expr {0.6}} sp {expr {$t < 1 ? 0.35 : 0.6 - 0.25 * exp(-($t - 1) / 5.0)}} gp {expr {$t < 1 ? 0.0 : $t < 3 ? 0.6 + 0.6 * ($t - 1) / 2 : 1.2}} bd {expr {0.602}}}] $design
+} -returnCodes error -result {the body of the main switch does not come back within 1 mV of the input before PH1 falls}
 
 # Run output
 

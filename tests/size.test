@@ -388,6 +388,14 @@ test size-8.1 {the clamp leakage meets its table column at 0.25 V and 0.7 V acro
         [empis::size::clamp_leakage $tables $design $fixed $corner 0.7]
 } -result {1 1 0.0}
 
+test size-8.3 {below 0.25 V the clamp leakage against a hand calculation with DIBL} -body {
+    set tables [empis::size::load_tables $tables_folder $design $fixed]
+    # fs 85 C, L 0.5 um: 14.406 nA/um at 0.25 V and 22.710 nA/um at 0.7 V give a
+    # log slope of 1.0115 /V. At 0.05 V, 14.406 x exp(-0.2023) x (1 - exp(-0.05/0.030865))
+    # / (1 - exp(-0.25/0.030865)) = 9.443 nA/um, times 8 um
+    format %.1f [expr {[empis::size::clamp_leakage $tables $design $fixed {fs 85} 0.75] * 1e9}]
+} -result 75.5
+
 # start VGS on the tables, and Cb turned round, agree
 
 test size-8.2 {the Cb needed gives back its start VGS when the balance is solved forward} -body {

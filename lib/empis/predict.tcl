@@ -30,17 +30,21 @@ and to stdout, and the command fails when a comparison misses its bound.
     variable vgs_lead 2e-9
     variable vds_limit 1e-3
 
-    # The time constant is fitted where V(inp) - V(sp) has fallen from 20 %
-    # to 0.5 % of its value at the PH1 rise and the gate has risen to within
-    # 1 % of its final VGS. The gate's rise lifts the main switch's body
-    # above its source, and the body takes about 10 ns to come back, so Ron
-    # and the local time constant rise by about a third across that window.
-    # The fit gives their mean, and the two halves must agree within 50 %.
+    # The time constant is fitted from where V(inp) - V(sp) has fallen to
+    # 20 % of its value at the PH1 rise, the gate has risen to within 1 % of
+    # its final VGS and the body is back within 1 mV of the input, down to
+    # 0.02 % of the step. The gate's rise lifts the main switch's body above
+    # its source, and the body takes 10 ns to 15 ns to come back, during
+    # which Ron is lower than the settled Ron that the prediction is for.
+    # The two halves of the window must agree within 10 %. The tau run uses
+    # reltol 1e-6, so that 0.02 % of the step (50 uV) is well above the
+    # solver's error.
     variable fit_from 0.2
-    variable fit_to 0.005
+    variable fit_to 0.0002
     variable fit_points 200
-    variable halves_limit 0.50
+    variable halves_limit 0.10
     variable gate_margin 0.01
+    variable body_margin 1e-3
 
     # Wiring allowance: subckt, the two nodes, the design key and the name
     # of the bench capacitor
@@ -509,11 +513,12 @@ proc empis::predict::deck {design run switch kit} {
     }
 
     set conductance [conductance_vector $switch]
+    set tolerance [expr {$quantity eq "tau" ? "reltol=1e-6 vntol=1e-9" : "reltol=1e-4"}]
     set lines [list \
         "* empis predict: $quantity at $vin V, $process, $temp C, cap $cap" \
         [model_lines $kit $process $cap] \
         ".temp $temp" \
-        ".option seed=1 reltol=1e-4" \
+        ".option seed=1 $tolerance" \
         ".include sampler.spice" \
         "" \
         "vdd vdd 0 $vdd" \
@@ -535,13 +540,14 @@ proc empis::predict::deck {design run switch kit} {
         ".control" \
         "set num_threads=1" \
         "option method=gear rshunt=1e12" \
-        "save v(ph1) v(inp) v(sp) v(xdut.gp) $conductance" \
+        "save v(ph1) v(inp) v(sp) v(xdut.gp) v(xdut.xhp.bd) $conductance" \
         "tran [ns $step] [ns $stop] 0 [ns $step]" \
         "let gp = v(xdut.gp)" \
         "let gds = $conductance" \
+        "let bd = v(xdut.xhp.bd)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata run.dat ph1 inp sp gp gds" \
+        "wrdata run.dat ph1 inp sp gp gds bd" \
         "echo empis predict done" \
         ".endc" \
         ".end"]
@@ -572,7 +578,7 @@ proc empis::predict::simulate {inputs out jobs kit} {
         set log [file join $folder ngspice.log]
         if {[catch {
             check_log [read_file $log]
-            set record [read_record [file join $folder run.dat] {time ph1 inp sp gp gds}]
+            set record [read_record [file join $folder run.dat] {time ph1 inp sp gp gds bd}]
             check_end $record $design
         } message]} {
             error "run $name failed: $message (log: $log)"
@@ -866,6 +872,7 @@ proc empis::predict::measure_tau {record design} {
     variable fit_from
     variable fit_to
     variable gate_margin
+    variable body_margin
     variable vgs_lead
     set times [dict get $record time]
     set start [expr {[dict get [timing $design] last] + [dict get $design ph1_rise_ns] * 1e-9}]
@@ -897,8 +904,22 @@ proc empis::predict::measure_tau {record design} {
         error [format "the gate rises to within %g %% of its final VGS only %.4g ns after the PH1 rise, after V(inp) - V(sp) has fallen to %g %% of its start" \
             [expr {100 * $gate_margin}] [expr {($risen - $start) * 1e9}] [expr {100 * $fit_to}]]
     }
-    set from [expr {max($settled, $risen)}]
-    dict merge [fit_decay $times $ratio $from $to $start] [dict create start $start step $initial risen $risen]
+    # body back at the input
+    set lift [lmap body [dict get $record bd] input [dict get $record inp] {expr {abs($body - $input) - $body_margin}}]
+    if {[value_at $times $lift $risen] <= 0} {
+        set back $risen
+    } else {
+        set back [falling $times $lift 0 $risen $end]
+    }
+    if {$back eq ""} {
+        error [format "the body of the main switch does not come back within %g mV of the input before PH1 falls" [expr {1e3 * $body_margin}]]
+    }
+    set from [expr {max($settled, $risen, $back)}]
+    if {$from >= $to} {
+        error [format "the body comes back within %g mV of the input only %.4g ns after the PH1 rise, after V(inp) - V(sp) has fallen to %g %% of its start" \
+            [expr {1e3 * $body_margin}] [expr {($back - $start) * 1e9}] [expr {100 * $fit_to}]]
+    }
+    dict merge [fit_decay $times $ratio $from $to $start] [dict create start $start step $initial risen $risen back $back]
 }
 
 # Log-linear fit of a decay over [from, to], and of each half of it. The
@@ -1050,6 +1071,7 @@ proc empis::predict::report {rows measured sources} {
     variable fit_from
     variable fit_to
     variable gate_margin
+    variable body_margin
     variable ron_lead
     variable vgs_lead
     variable periods
@@ -1074,11 +1096,11 @@ proc empis::predict::report {rows measured sources} {
             continue
         }
         dict with figures {
-            lappend lines "" [format "Tau is a log-linear fit of V(inp) - V(sp) from %.2f ns to %.2f ns after the PH1 rise. The window opens when the error has fallen to %g %% of its %.1f mV at the rise and the gate is within %g %% of its final VGS (%.2f ns), and it closes at %g %%. Its two halves give %.3g ns and %.3g ns." \
+            lappend lines "" [format "Tau is a log-linear fit of V(inp) - V(sp) from %.2f ns to %.2f ns after the PH1 rise. The window opens when the error has fallen to %g %% of its %.1f mV at the rise, the gate is within %g %% of its final VGS (%.2f ns) and the body is within %g mV of the input (%.2f ns), and it closes at %g %%. Its two halves give %.3g ns and %.3g ns." \
                 [expr {($from - $start) * 1e9}] [expr {($to - $start) * 1e9}] \
                 [expr {100 * $fit_from}] [expr {$step * 1e3}] [expr {100 * $gate_margin}] \
-                [expr {($risen - $start) * 1e9}] [expr {100 * $fit_to}] \
-                [expr {$first * 1e9}] [expr {$second * 1e9}]]
+                [expr {($risen - $start) * 1e9}] [expr {1e3 * $body_margin}] [expr {($back - $start) * 1e9}] \
+                [expr {100 * $fit_to}] [expr {$first * 1e9}] [expr {$second * 1e9}]]
         }
     }
     lappend lines "" [format "Ron is 1/gds of XMAIN in the positive half %g ns before the PH1 fall of the last period, and VGS is V(gp) - V(inp) %g ns before it. Every run is %d periods at %d points a period." \

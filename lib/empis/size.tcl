@@ -351,8 +351,12 @@ proc empis::size::clamp_leakage {tables design fixed corner top} {
     }
     lassign $points v1 i1 v2 i2
     if {$across <= $v1} {
-        # subthreshold current grows as 1 - exp(-VDS/Vt) below the first column
-        set current [expr {$i1 * (1.0 - exp(-$across / $thermal)) / (1.0 - exp(-$v1 / $thermal))}]
+        # Below the first column the subthreshold current grows as
+        # 1 - exp(-VDS/Vt), and the threshold rises as VDS falls (DIBL), at
+        # the log slope of the first two columns
+        set slope [expr {log($i2 / $i1) / ($v2 - $v1)}]
+        set current [expr {$i1 * exp($slope * ($across - $v1))
+            * (1.0 - exp(-$across / $thermal)) / (1.0 - exp(-$v1 / $thermal))}]
     } else {
         set current ""
         foreach {va ia vb ib} [lrange $points 0 end] {

@@ -121,10 +121,15 @@ record of the change that committed them.
 
 `empis predict` runs the schematic netlist with the wiring allowance added as bench capacitors, at
 the corner that decided each prediction, with DC inputs for Ron and VGS and a step in hold for τ.
-Ron is 1/gds of the main switch 10 ns before PH1 falls, VGS is V(GP) − V(INP) 2 ns before it, and
-τ is a log-linear fit of V(INP) − V(SP) from 20 % to 0.5 % of its step once the gate has risen. The
-bounds are 20 % for Ron and τ and 10 mV for VGS, with the sign of the VGS slope. From a run of
-`empis predict` on the build of commit 8f66287:
+Ron is 1/gds of the main switch 10 ns before PH1 falls, and VGS is V(GP) − V(INP) 2 ns before it.
+τ is a log-linear fit of V(INP) − V(SP) down to 0.02 % of its step, from the time when the gate has
+risen and the body of the main switch is back within 1 mV of the input. The gate's rise lifts the
+body about 0.2 V above the input, and it takes 10 ns to 15 ns to come back, during which Ron is
+lower than the settled Ron that the equation uses. A fit that began before that read 4.04 ns, with
+halves of 3.37 ns and 4.57 ns, against 4.70 ns for the settled decay. The τ run uses reltol 1e-6,
+so that 0.02 % of the step is well above the solver's error. The bounds are 20 % for Ron and τ and
+10 mV for VGS, with the sign of the VGS slope. From a run of `empis predict` on the build of the
+commit that added this table:
 
 | Figure | Corner | Input | Predicted | ngspice | Error |
 |---|---|---|---|---|---|
@@ -133,20 +138,25 @@ bounds are 20 % for Ron and τ and 10 mV for VGS, with the sign of the VGS slope
 | Ron | fs −40 °C, cap low | 0.35 V | 8.90 kΩ | 8.23 kΩ | +8.1 % |
 | Ron | fs −40 °C, cap low | 0.475 V | 10.38 kΩ | 9.51 kΩ | +9.0 % |
 | Ron | fs −40 °C, cap low | 0.6 V | 12.11 kΩ | 11.08 kΩ | +9.3 % |
-| τ | fs −40 °C, cap low | VCM to 0.6 V | 5.10 ns | 4.04 ns | +26.2 %, miss |
-| VGS | fs 85 °C, cap low | 0.1 V | 639.1 mV | 655.7 mV | −16.6 mV, miss |
-| VGS | fs 85 °C, cap low | 0.6 V | 601.7 mV | 611.6 mV | −10.0 mV, at the bound |
-| VGS slope | fs 85 °C, cap low | 0.1 V to 0.6 V | −37.4 mV | −44.1 mV | same sign |
+| τ | fs −40 °C, cap low | VCM to 0.6 V | 5.10 ns | 4.70 ns | +8.3 % |
+| VGS | fs 85 °C, cap low | 0.1 V | 641.1 mV | 655.7 mV | −14.6 mV, miss |
+| VGS | fs 85 °C, cap low | 0.6 V | 601.7 mV | 611.6 mV | −9.95 mV, at the bound |
+| VGS slope | fs 85 °C, cap low | 0.1 V to 0.6 V | −39.4 mV | −44.1 mV | same sign |
 
-Two causes are known. The clamp still conducts from VDD while the gate rises at the start of
-track: an ngspice run of the VGS deck at 0.6 V with a 0 V source in the clamp's VDD lead measured
-6.7 fC into the node in the first 20 ns of track, about 7 mV of VGS, and then 14.9 fC out over the
-rest of track, the droop that the sizing models. And the gate's rise lifts the main switch's body
-above its source for about 10 ns, so Ron is lower early in the fit window than the settled Ron
-that the prediction uses: the two halves of the fit give 3.37 ns and 4.57 ns. The VGS and τ misses
-are listed in `tests/misses`. Each prediction also has a planted patch in `tests/faults/` that
-doubles it, and `tests/predictions.test` shows that each doubled prediction fails its comparison
-with the sizes unchanged.
+Ron is 7 % to 9 % high, which is about 4 mV of VGS at fs and −40 °C, where Ron rises by about 2 %
+for each millivolt less. The VGS prediction is low at fs and 85 °C, and the known cause is the
+clamp: it still conducts from VDD while the gate rises at the start of track. An ngspice run of the
+VGS deck at 0.6 V with a 0 V source in the clamp's VDD lead measured 10.3 fC into the node in the
+first 5 ns of track at 85 °C (5.0 fC at −40 °C), about 10 mV of VGS, and then 14.9 fC out over the
+rest of track, the droop that the sizing models. The charge balance has no timing, so this race
+is left out, which makes the sized Cb larger than it needs to be rather than smaller. The 0.1 V
+case is a listed miss in `tests/misses`, and the 0.6 V case passes by 0.05 mV. Below 0.25 V across
+the clamp, the leakage is taken from the first two columns with their log slope (DIBL), which
+brought the 0.1 V case from −16.6 mV to −14.6 mV.
+
+Each prediction also has a planted patch in `tests/faults/` that doubles it, and
+`tests/predictions.test` shows that each doubled prediction fails its comparison with the sizes
+unchanged.
 
 The schematic used to draw the main switch as W = 10 µm with nf = 5, while the layout draws five
 2 µm transistors. The kit's threshold shift depends on the instance width, so the two are not the
