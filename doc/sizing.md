@@ -114,8 +114,23 @@ not run:
 | eq2 (sized) | Cs 4, Cb 10, 4 µm | 4.63 | 0.603 | 1.16 (ff_hot) | 0.0043 (sf_cold) |
 
 The least phase_order margin moves to the bottom-plate step at ff_hot as the main switch narrows,
-because its gate discharges faster. The sign-off figures of the sized block are in the closing
-record of the change that committed them.
+because its gate discharges faster.
+
+The sign-off of the sized block on its extracted layout (clean-clone `.ci/run` of commit 1833263,
+whose sizes are the ones committed) met every measured row:
+
+| Row | Worst | Corner | Limit |
+|---|---|---|---|
+| thd | −90.15 dBc | fs_cold | ≤ −70 dBc |
+| thd_mismatch | −96.0 dBc | tt sample 8 | ≤ −70 dBc |
+| settling | 0.0043 % | sf_cold | ≤ 0.01 % |
+| boost_current | 4.63 µA | fs_hot | ≤ 5 µA |
+| boost_vgs | 0.603 V | fs_hot | ≥ 0.56 V |
+| phase_order | 1.16 ns | ff_hot | ≥ 1 ns |
+| area | 8942 µm² | | ≤ 10000 µm² |
+
+The hand sizes gave −87.3 dBc, 0.0068 %, 4.72 µA, 0.610 V and 1.21 ns on the same rows. The
+terminal_voltage and noise rows have no bench yet.
 
 ## Predictions against ngspice
 
