@@ -118,6 +118,16 @@ Tests that fail today stay in the suite and are listed, with their figure and re
 finger width), the run time of every bench from the
 sign-off logs and the open items of `signoff/pending`.
 
+A clean clone of commit 1833263 (the block as `empis size` sizes it), run with an empty HOME under
+`taskset -c 0,1`, took 2546 s (42 minutes): device tables 96 s and the finger tables 11 s, 885
+tests, sign-off rows 1323 s, faults 892 s (each quarter-Cb fault now builds its own device tables
+in its copy), and the 16 thd runs 2277 s of run time at two at a time (boost 191 s, settle 151 s
+for six runs each and one fault run). A clean clone of the same commit on the other six cores
+(`taskset -c 2-7`) ran at the same time and took 1666 s, so the two shared the machine's memory
+and caches; the 2-core figure is not from an idle machine. In core-minutes (wall time times the two cores, an upper
+bound) the flow is about 4 for the tables, 38 for the thd runs, 6 for the boost and settle runs,
+30 for the faults and 10 for the sizing, netlists, layout, plots and tests before the sign-off.
+
 A clean clone of commit 0f2b2dd (the repaired boost network), run with an empty HOME under
 `taskset -c 0,1` with nothing else running on the machine, took 2679 s (45 minutes): device tables
 73 s, sign-off rows 1594 s, faults 954 s, and the 16 thd runs 2778 s of run time at two at a time
