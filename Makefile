@@ -11,7 +11,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x
 TABLES   := build/tables/.done
 EMPIS    := $(wildcard bin/empis lib/empis/*.tcl)
-SWEEP    := bin/empis lib/empis/pkgIndex.tcl lib/empis/cli.tcl lib/empis/kit.tcl lib/empis/sweep.tcl
+SWEEP    := bin/empis lib/empis/pkgIndex.tcl lib/empis/cli.tcl lib/empis/kit.tcl lib/empis/jobs.tcl lib/empis/sweep.tcl
 
 # the main switch is sized from tables at its finger width
 FINGER   := $(shell sed -n 's/^[[:space:]]*main_finger_w[[:space:]][[:space:]]*\([0-9.]*\).*/\1/p' $(DESIGN)/design.tcl)

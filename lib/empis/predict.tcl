@@ -605,79 +605,26 @@ proc empis::predict::check_end {record design} {
     }
 }
 
-proc empis::predict::run_all {out names jobs} {
-    variable state
-    array unset state
-    set state(queue) $names
-    set state(running) 0
-    set state(failure) ""
-    set state(out) $out
-    set state(channels) {}
-    set state(finished) [expr {[llength $names] == 0}]
-    while {$state(running) < $jobs && [llength $state(queue)] > 0} {
-        start_next
-    }
-    while {!$state(finished)} {
-        vwait [namespace current]::state(finished)
-    }
-    if {$state(failure) ne ""} {
-        error $state(failure)
-    }
-}
-
-proc empis::predict::start_next {} {
-    variable state
-    set state(queue) [lassign $state(queue) name]
-    set folder [file join $state(out) run $name]
-    set command [list sh -c {cd "$1" && exec ngspice -b deck.spice > ngspice.log 2>&1} empis-predict $folder]
-    set channel [open |$command r]
-    fconfigure $channel -blocking 0
-    set state(name,$channel) $name
-    lappend state(channels) $channel
-    incr state(running)
-    fileevent $channel readable [list [namespace current]::finish $channel]
-}
-
 # A run that exits with an error stops the rest: no new run is started and
 # the running ones are stopped.
-proc empis::predict::finish {channel} {
-    variable state
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel} message]
-    incr state(running) -1
-    set state(channels) [lsearch -all -inline -not -exact $state(channels) $channel]
-    set name $state(name,$channel)
-    if {$failed && $state(failure) eq ""} {
-        set log [file join $state(out) run $name ngspice.log]
-        set reason ""
-        if {![catch {read_file $log} text]} {
-            set reason [first_error $text]
-        }
-        if {$reason eq ""} {
-            set reason "ngspice exited with an error ($message)"
-        }
-        set state(failure) "run $name failed: $reason (log: $log)"
-        stop_all
-    }
-    if {$state(failure) eq "" && [llength $state(queue)] > 0} {
-        start_next
-    } elseif {$state(running) == 0} {
-        set state(finished) 1
-    }
+proc empis::predict::run_all {out names jobs} {
+    set folders [lmap name $names {file join $out run $name}]
+    empis::jobs::run empis-predict $folders $jobs [namespace current]::finish
 }
 
-proc empis::predict::stop_all {} {
-    variable state
-    set state(queue) {}
-    foreach channel $state(channels) {
-        foreach process [pid $channel] {
-            catch {exec kill -TERM $process}
-        }
+proc empis::predict::finish {folder exit seconds} {
+    if {$exit eq ""} {
+        return
     }
+    set log [file join $folder ngspice.log]
+    set reason ""
+    if {![catch {read_file $log} text]} {
+        set reason [first_error $text]
+    }
+    if {$reason eq ""} {
+        set reason "ngspice exited with an error ($exit)"
+    }
+    error "run [file tail $folder] failed: $reason (log: $log)"
 }
 
 proc empis::predict::first_error {log} {

@@ -616,26 +616,22 @@ proc empis::sweep::job_label {item} {
 proc empis::sweep::run {kit selection jobs out {report puts}} {
     variable state
     array unset state
-    set state(queue) $selection
     set state(total) [llength $selection]
     set state(done) 0
-    set state(running) 0
-    set state(failure) ""
-    set state(kit) $kit
     set state(out) $out
     set state(report) $report
     set state(written) {}
-    set state(finished) 0
-    set state(channels) {}
 
     # decks are written first, so a bad option fails before any run
-    set state(decks) {}
+    set folders {}
     foreach item $selection {
         set folder [file join $out run [job_name $item]]
         file delete -force $folder
         file mkdir $folder
         write_file [file join $folder deck.spice] [job_deck $kit $item]
         write_file [file join $folder .spiceinit] [spiceinit]
+        lappend folders $folder
+        set state(item,$folder) $item
         set table [job_table $out $item]
         if {![info exists state(left,$table)]} {
             set state(left,$table) 0
@@ -644,62 +640,20 @@ proc empis::sweep::run {kit selection jobs out {report puts}} {
         incr state(left,$table)
     }
 
-    if {$state(total) == 0} {
-        return {}
-    }
-    while {$state(running) < $jobs && [llength $state(queue)] > 0} {
-        start_next
-    }
-    while {!$state(finished)} {
-        vwait [namespace current]::state(finished)
-    }
-    if {$state(failure) ne ""} {
-        error $state(failure)
-    }
+    empis::jobs::run empis-sweep $folders $jobs [namespace current]::finish
     return $state(written)
 }
 
-proc empis::sweep::start_next {} {
+proc empis::sweep::finish {folder exit seconds} {
     variable state
-    set state(queue) [lassign $state(queue) item]
-    set folder [file join $state(out) run [job_name $item]]
-    set command [list sh -c {cd "$1" && exec ngspice -b deck.spice > ngspice.log 2>&1} empis-sweep $folder]
-    set channel [open |$command r]
-    fconfigure $channel -blocking 0
-    set state(start,$channel) [clock milliseconds]
-    set state(item,$channel) $item
-    lappend state(channels) $channel
-    incr state(running)
-    fileevent $channel readable [list [namespace current]::finish $channel]
-}
-
-proc empis::sweep::finish {channel} {
-    variable state
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set exit_failed [catch {close $channel} exit_message]
-    incr state(running) -1
-    set state(channels) [lsearch -all -inline -not -exact $state(channels) $channel]
-    if {$state(failure) ne ""} {
-        if {$state(running) == 0} {
-            set state(finished) 1
-        }
-        return
-    }
-
-    set item $state(item,$channel)
+    set item $state(item,$folder)
     lassign $item device length corner temp width
     set name [job_name $item]
-    set folder [file join $state(out) run $name]
     set log [file join $folder ngspice.log]
-    set seconds [expr {([clock milliseconds] - $state(start,$channel)) / 1000.0}]
 
     set failed [catch {
-        if {$exit_failed} {
-            error "ngspice exited with an error ($exit_message)"
+        if {$exit ne ""} {
+            error "ngspice exited with an error ($exit)"
         }
         set path [job_table $state(out) $item]
         if {[empis::kit::is_capacitor $device]} {
@@ -721,29 +675,9 @@ proc empis::sweep::finish {channel} {
         }
     } message]
     if {$failed} {
-        set state(failure) "deck $name failed: $message (log: $log)"
-        stop_all
-        if {$state(running) == 0} {
-            set state(finished) 1
-        }
-        return
+        error "deck $name failed: $message (log: $log)"
     }
 
     incr state(done)
     {*}$state(report) [format {[%d/%d] %s %.1f s} $state(done) $state(total) [job_label $item] $seconds]
-    if {[llength $state(queue)] > 0} {
-        start_next
-    } elseif {$state(running) == 0} {
-        set state(finished) 1
-    }
-}
-
-proc empis::sweep::stop_all {} {
-    variable state
-    foreach channel $state(channels) {
-        foreach process [pid $channel] {
-            catch {exec pkill -TERM -P $process}
-            catch {exec kill -TERM $process}
-        }
-    }
 }
