@@ -300,3 +300,107 @@ reported the cases below. Its current estimate for the changed block on the extr
        turns on 9.4 ns after the main switch. The specification's row does not name the device,
        so this reading is the project's. It is an open point of the closing note of this change.
      - boost bench (``main_recharge`` margin, 10.4 ns at ff_hot on commit 692f946)
+
+Cases from the review of the sizing step
+----------------------------------------
+
+``empis size`` changed the sizes of the block: the main switch from 10 µm in five fingers to 4 µm
+in two, Cb from 12 to 10 units, the noise target from 17 µVrms to 17.5 µVrms with Cs at four
+units, and the schematic's main switch to one finger repeated with m. The change was reviewed
+after it was built, from the request, the plan and a description of the change, with ngspice runs
+of the schematic and of extracted layouts that the review built from the project's generator. Each
+case names the review's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - The narrower main switch's gate discharges faster, so the bottom-plate margin of the
+       switching sequence shrinks. On the schematic the boost bench misses the phase_order row at
+       tt (0.906 ns), ff_hot (0.651 ns) and fs_hot (0.952 ns), and at seven of ten crossings; the
+       hand sizes read 1.030, 0.747 and 1.131 ns there. On the extracted layout the row holds, at
+       1.161 ns at ff_hot (1.261 ns with the hand sizes) and at least 1.161 ns over the six
+       corners, ten crossings and ten mismatch samples at ff_hot. A slower discharge (2 µm) with a
+       weaker INV4 PMOS (3 µm) passes on the schematic but fails the other edge on its layout
+       (main switch off −0.651 ns before PH2 at ss_cold).
+     - serious
+     - None in this change. The margin is 16 %, under the 20 % design target of the boost-network
+       note, and it rests on gate wiring that the sizing does not size. A repair would size the
+       discharge chain with the switch or start the discharge from GB by logic rather than delay;
+       it is an open point.
+     - boost bench on the extracted layout at every corner (``phase_order``, 1.16 ns at ff_hot in
+       the clean-clone CI of commit 1833263), the crossing study of the sizing note
+   * - R-2
+     - THD with the 4 µm switch at the slow cold corner.
+     - none found
+     - Extracted: −90.2 dBc at fs_cold, −103.8 dBc at sf_cold. On the schematic the hand sizes miss
+       the thd row at ff_hot (−61.1 dBc) and the sized block reads −81.8 dBc.
+     - thd bench at every corner
+   * - R-3
+     - thd_mismatch of a two-finger switch.
+     - none found
+     - Extracted −99.4 dBc to −96.0 dBc at tt and −103.7 dBc to −100.8 dBc at ff_hot.
+     - thd bench with ten mismatch samples
+   * - R-4
+     - boost_vgs and boost_current at fs and 85 °C with Cb at ten units.
+     - minor
+     - Extracted fs_hot: 0.603 V and 4.63 µA (hand sizes 0.610 V and 4.72 µA); at fs 85 °C cap high
+       4.67 µA and 0.623 V. The current is set by leakage and was thin before the change.
+     - boost bench at fs_hot; the boost-current prediction is pending (``empis:prediction``)
+   * - R-5
+     - The worst settling is at sf −40 °C (0.0043 %), eleven times the fs −40 °C figure that the
+       width equation decides on. Tau there is a few ns, so the residual is a memory from one
+       period to the next that the tau equation cannot see.
+     - none found
+     - The sizing note says that the tau margin is not the settling margin.
+     - settle bench at sf_cold
+   * - R-6
+     - A Cs of five units reads 0.034 % on the settle bench of the extracted layout (six units
+       0.030 %, four 0.00037 %), only on the step that ends at 0.6 V, while its schematic reads
+       0.00042 % and LVS passes. In the extraction the coupling from the Cs bottom plates to the
+       Cb bottom plates rises from 0.19 fF (four units) to 2.19 fF (five).
+     - minor
+     - None in this change, which keeps four units. The layout generator's array is the suspect,
+       and the noise target was moved to 17.5 µVrms on the strength of this run. Once the
+       coupling is removed, Cs should be decided again against 17 µVrms. Open point.
+     - not covered: no test or run of the project holds a five-unit layout
+   * - R-7
+     - Noise of four units at the low capacitor corner and 85 °C.
+     - none found
+     - 17.32 µVrms by 2kT/(Cs·OSR) with 329.7 fF; the unit is 13.4 % low, not 11 %.
+     - ``tests/size.test`` size-2.1 (hand calculation); the noise bench is pending
+   * - R-8
+     - The schematic's W = 10 µm, nf = 5 read 3.65 kΩ against 4.73 kΩ for five 2 µm fingers at fs
+       −40 °C and VGS 0.628 V; at the sized 4 µm, W = 4, nf = 2 and W = 2, m = 2 agree within
+       0.1 %.
+     - minor
+     - The schematic draws one finger repeated with m, as the layout does. A check of the
+       schematic against the extracted Ron of the main switch is not built.
+     - ``tests/predict.test`` predict-4.9 (width W·m, fingers nf·m)
+   * - R-9
+     - The quarter-Cb fault at three units: extracted boost_vgs 0.447 V at fs_hot, THD −32.6 dBc at
+       fs_cold and −73.5 dBc at fs_hot.
+     - none found
+     - The two faults rely on fs_hot (VGS) and the cold corners (THD), which both run.
+     - signoff faults ``cb_quarter_vgs`` and ``cb_quarter_thd``
+   * - R-10
+     - Terminal voltage: a rail-to-rail run of the review's own at sf_cold peaks at 1.343 V.
+     - none found
+     - ``empis size`` bounds every pair at 1.40 V.
+     - ``tests/size.test`` size-6.*; the stress bench is pending
+   * - R-11
+     - Area: 8942 µm² for the hand and the sized block; Cs of five units 9660 µm², six 10231 µm².
+     - none found
+     - 
+     - area row
+   * - R-12
+     - The VGS prediction at 0.1 V misses by −14.6 mV.
+     - minor
+     - Listed miss; the clamp's conduction at the start of track is left out of the balance.
+     - ``tests/predictions.test`` predictions-1.7 (``tests/misses``)

@@ -186,4 +186,6 @@ figures over the six signed-off corners (extracted layout):
 
 The design target of 20 % margin on settling and phase_order holds at every signed-off corner and
 at every crossing (`doc/crossings.md`). boost_current has 5.6 % of margin at fs_hot and 4.7 % at
-the crossing fs_hot_high.
+the crossing fs_hot_high. These are the figures of the hand sizes. With the sizes of `empis size`
+(a 4 µm main switch and ten Cb units, `doc/sizing.md`) boost_current has 7.4 % of margin, but the
+bottom-plate step of phase_order falls to 1.16 ns at ff_hot, 16 % over the row.

@@ -64,3 +64,20 @@ The thd bench was run at sf_cold_low, the crossing with the least phase_order an
 margins. It read −109.5 dBc, and −104.2 dBc at the worst of its ten mismatch samples (the bench
 runs them at every corner of this configuration). The other crossings were not run with the thd
 bench.
+
+## The sized block
+
+The boost and settle benches were run again at all sixteen corners on the extracted layout of the
+sizes of `empis size` (4 µm main switch, ten Cb units, `doc/sizing.md`), built from commit 48a64e3
+with the same two commands. The thd bench was not run at the crossings this time.
+
+| Row | Worst signed-off | Worst crossing | Margin of the worst |
+|---|---|---|---|
+| boost_current | 4.63 µA, fs_hot | 4.67 µA, fs_hot_high | 6.6 % |
+| boost_vgs | 0.603 V, fs_hot | 0.621 V, sf_cold_low | 7.7 % |
+| phase_order | 1.16 ns, ff_hot | 1.18 ns, ff_hot_high | 16 % |
+| settling | 0.0043 %, sf_cold | 0.0038 %, sf_cold_low | 57 % |
+
+No row misses at any crossing. The least phase_order margin has moved from the main switch's
+turn-off before PH2 at sf_cold to the bottom-plate step at ff_hot, because the narrower switch's
+gate discharges faster (review case R-1 of `doc/design_review.rst`).

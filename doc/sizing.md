@@ -177,7 +177,15 @@ The schematic used to draw the main switch as W = 10 µm with nf = 5, while the 
 2 µm transistors. The kit's threshold shift depends on the instance width, so the two are not the
 same device: at fs and −40 °C, VGS 0.66 V, the nf form read 2.28 kΩ and five 2 µm fingers 2.87 kΩ.
 The schematic now draws one finger repeated with m (W = 2, m = 5 for the hand sizes), which reads
-the same as the five fingers.
+the same as the five fingers. At the sized 4 µm the two forms agree within 0.1 % (review case
+R-8).
+
+The width equation decides at fs −40 °C, but the worst settling of the extracted block is at sf
+−40 °C (0.0043 %), where τ is a few ns. That residual is a memory from one period to the next that
+the τ equation cannot see, so the τ margin is not the settling margin (review case R-5). The
+narrower switch also takes margin from the switching sequence: the bottom-plate step at ff_hot is
+1.16 ns on the extracted layout, 16 % over the row and under the 20 % design target of the
+boost-network note, and on the schematic it misses the row (review case R-1).
 
 ## Other design points
 
