@@ -131,22 +131,8 @@ proc empis::predict::command {arguments} {
 
 # Inputs
 
-proc empis::predict::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc empis::predict::write_file {path text} {
-    file mkdir [file dirname $path]
-    set temporary $path.tmp[pid]
-    set channel [open $temporary w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
-}
+interp alias {} empis::predict::read_file {} empis::sweep::read_file
+interp alias {} empis::predict::write_file {} empis::sweep::write_file
 
 # The array that a Tcl file sets, read in a safe interpreter so that the file
 # can do nothing else

@@ -914,14 +914,6 @@ proc empis::size::balance_terms {result vin vgs} {
     dict create cb $cb cp $cp cpg $cpg parts $at_vgs
 }
 
-proc empis::size::write_atomic {path text} {
-    set temporary $path.tmp[pid]
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
-}
-
 # empis size DESIGN ?-tables DIR? ?-out DIR?
 proc empis::size::command {arguments} {
     set usage {usage: empis size DESIGN.tcl ?-tables DIR? ?-out DIR?
@@ -969,7 +961,7 @@ and writes sizes.tcl, predictions.tcl and sizing.md into the -out folder.
         predictions.tcl [predictions_text $design $result] \
         sizing.md [report_text $design $tables $result]]
     foreach {name text} $texts {
-        write_atomic [file join $out $name] $text
+        empis::sweep::write_file [file join $out $name] $text
     }
     set sizes [dict get $result sizes]
     puts [format "empis size: Cs %d units, Cb %d units, main switch %s um in %d fingers; wrote sizes.tcl, predictions.tcl and sizing.md in %s" \
