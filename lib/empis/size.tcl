@@ -358,10 +358,6 @@ proc empis::size::clamp_leakage {tables design fixed corner top} {
         set current [expr {$i1 * exp($slope * ($across - $v1))
             * (1.0 - exp(-$across / $thermal)) / (1.0 - exp(-$v1 / $thermal))}]
     } else {
-        set current ""
-        foreach {va ia vb ib} [lrange $points 0 end] {
-            break
-        }
         for {set index 0} {$index + 3 < [llength $points]} {incr index 2} {
             lassign [lrange $points $index [expr {$index + 3}]] va ia vb ib
             if {$across <= $vb || $index + 4 >= [llength $points]} {
@@ -713,7 +709,6 @@ proc empis::size::run {design_path table_folder} {
     dict set result prediction $prediction
     dict set result design $design
     dict set result tau [tau_design $design]
-    dict set result doubler [doubled_clock $tables $design $sizes [dict get $result width corner] [dict get $result width cap]]
     set corner [dict get $result cb corner]
     set vin [dict get $design input_high]
     set start [dict get [lindex [dict get $prediction boosts] 1] start]
