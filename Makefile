@@ -10,36 +10,50 @@ BENCHES  := $(patsubst xschem/tb/%.sch,build/benches/%.spice,$(wildcard xschem/t
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x
 TABLES   := build/tables/.done
+POINT_TABLES := build/tables/point/.done
 EMPIS    := $(wildcard bin/empis lib/empis/*.tcl)
 SWEEP    := bin/empis lib/empis/pkgIndex.tcl lib/empis/cli.tcl lib/empis/kit.tcl lib/empis/jobs.tcl lib/empis/sweep.tcl
+CORES    := $(shell nproc)
 
-# the main switch is sized from tables at its finger width
-FINGER   := $(shell sed -n 's/^[[:space:]]*main_finger_w[[:space:]][[:space:]]*\([0-9.]*\).*/\1/p' $(DESIGN)/design.tcl)
-ifeq ($(FINGER),)
-$(error $(DESIGN)/design.tcl gives no main_finger_w)
-endif
-
-.PHONY: all tables sizes netlist benches layout signoff test unit clean
+.PHONY: all tables sizes netlist benches layout signoff signed test unit clean
 .DELETE_ON_ERROR:
 
 all: tables signoff
 
-tables: $(TABLES)
+tables: $(TABLES) $(POINT_TABLES)
 sizes: $(SIZES)
 netlist: $(NETLIST)
 benches: $(BENCHES)
 layout: $(GDS)
 
-# Device tables of every device, length, corner and temperature, and of the main switch's
-# finger width. The finger sweep has its own folder, so that each sweep keeps its sweep.time.
+# Device tables of every device, length, corner and temperature
 $(TABLES): $(SWEEP)
 	tclsh bin/empis sweep -out build/tables
-	tclsh bin/empis sweep -device nfet_01v8_lvt -l 0.35 -w $(FINGER) -out build/tables/finger
-	rm -rf build/tables/nfet_01v8_lvt/w$(FINGER)um
-	cp -r build/tables/finger/nfet_01v8_lvt/w$(FINGER)um build/tables/nfet_01v8_lvt/
 	touch $@
 
-$(SIZES) build/sampler/predictions.tcl &: $(POINT) $(TABLES) $(EMPIS)
+# Tables that the design point needs beyond the standard set, as empis size -sweeps lists
+# them: the main switch at its finger width, and the devices of the current estimate at
+# theirs. Each sweep has its own folder, so that every sweep keeps its sweep.time, and
+# xargs fails when one of them fails.
+$(POINT_TABLES): $(TABLES) $(POINT)
+	rm -rf build/tables/point
+	mkdir -p build/tables/point
+	tclsh bin/empis size $(POINT) -sweeps > build/tables/point/sweeps.txt
+	start=$$(date +%s); \
+	awk '{ print "-out build/tables/point/" NR, $$0 }' build/tables/point/sweeps.txt \
+	    | xargs -L 1 -P $(CORES) tclsh bin/empis sweep -jobs 1 > build/tables/point/sweeps.out; \
+	status=$$?; \
+	cat build/tables/point/*/sweep.time | awk -v wall=$$(( $$(date +%s) - start )) \
+	    '{ for (i = 1; i < NF; i++) if ($$(i + 1) == "core-minutes") core += $$i; decks += $$6 } \
+	     END { printf "design point tables: %d decks in %d sweeps, %d s wall, %.2f core-minutes of ngspice\n", decks, NR, wall, core }' \
+	    > build/tables/point/sweep.time; \
+	exit $$status
+	for folder in build/tables/point/*/; do \
+	    for device in $$folder*_*/; do cp -r $$device build/tables/; done; \
+	done
+	touch $@
+
+$(SIZES) build/sampler/predictions.tcl &: $(POINT) $(TABLES) $(POINT_TABLES) $(EMPIS)
 	tclsh bin/empis size $(DESIGN)/design.tcl -tables build/tables -out build/sampler
 
 # The copy is refreshed on every run but rewritten only when it differs, so a change of
@@ -70,10 +84,15 @@ $(GDS) $(LEF) &: $(POINT) $(SIZES) layout/sampler.tcl
 signoff: $(NETLIST) $(BENCHES) $(GDS) $(LEF)
 	signoff run signoff/sampler.toml
 
-unit: $(NETLIST) $(BENCHES) $(TABLES)
+unit: $(NETLIST) $(BENCHES) $(TABLES) $(POINT_TABLES)
 	tclsh tests/all.tcl
 
+# The signed set reads the report of the sign-off that has just run
+signed:
+	tclsh tests/all.tcl signed
+
 test: unit plots signoff
+	tclsh tests/all.tcl signed
 
 clean:
 	rm -rf build

@@ -16,7 +16,6 @@ array set ::rule {
     well_gap   1.3
     pitch      0.50
     track      0.32
-    wmax       5.0
     cap_gap    1.2
     stack_drop 2.3
 }
@@ -135,7 +134,7 @@ proc mos_shape {device} {
     lassign $device kind W L nf
     set L [expr {round($L * 100.0) / 100.0}]
     if {$nf eq "auto"} {
-        set nf [expr {max(1, int(ceil($W / $::rule(wmax) - 1e-9)))}]
+        set nf [expr {max(1, int(ceil(double($W) / [size finger_w_max] - 1e-9)))}]
     }
     set w [expr {round(double($W) / $nf * 100.0) / 100.0}]
     if {$w < 0.42} { error "device $device: finger width $w um is under 0.42 um" }

@@ -232,6 +232,7 @@ test predict-4.1 {the wiring allowance goes into its subckts exactly so} -body {
     join $placed \n
 } -result {sampler: CWIRE_SP SP VSS 10f
 sampler: CWIRE_SN SN VSS 10f
+sampler: CWIRE_GB GB VSS 20f
 bootstrap_switch: CWIRE_GATE_FIXED G VSS 16f
 bootstrap_switch: CWIRE_GATE_FOLLOW G BD 4f
 bootstrap_switch: CWIRE_TOP_FIXED CBT VSS 17f

@@ -35,13 +35,14 @@ proc run {args} {
 }
 set runs 0
 
-# Rows of the printed table, as a dict from "what input" to {error result}
+# Rows of the printed table, as a dict from "what input" to {error result prediction ngspice}
 proc table_rows {text} {
     set rows {}
     foreach line [split $text \n] {
         if {[regexp {^\| (Ron|tau|VGS|VGS slope) \|} $line]} {
             set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
-            dict set rows "[lindex $cells 0] [lindex $cells 2]" [list [lindex $cells 5] [lindex $cells end]]
+            dict set rows "[lindex $cells 0] [lindex $cells 2]" [list [lindex $cells 5] [lindex $cells end] \
+                [lindex $cells 3 0] [lindex $cells 4 0]]
         }
     }
     return $rows
@@ -108,24 +109,12 @@ foreach name $patches {
     set folder($name) $out
 }
 
-proc percent {error} {
-    if {![regexp {^([-+][0-9.]+) %$} $error -> value]} {
-        error "'$error' is not a percentage"
-    }
-    return $value
-}
-
-proc millivolts {error} {
-    if {![regexp {^([-+][0-9.]+) mV$} $error -> value]} {
-        error "'$error' is not a voltage error"
-    }
-    return $value
-}
-
-foreach {name keys unit low high} {
-    predict_ron_double {{Ron 0.1 V} {Ron 0.225 V} {Ron 0.35 V} {Ron 0.475 V} {Ron 0.6 V}} percent 80 140
-    predict_tau_double {{tau VCM to 0.6 V}} percent 80 180
-    predict_vgs_double {{VGS 0.1 V} {VGS 0.6 V}} millivolts 550 700
+# The patched run must show exactly twice the built prediction against the same
+# ngspice figure, and miss
+foreach {name keys} {
+    predict_ron_double {{Ron 0.1 V} {Ron 0.225 V} {Ron 0.35 V} {Ron 0.475 V} {Ron 0.6 V}}
+    predict_tau_double {{tau VCM to 0.6 V}}
+    predict_vgs_double {{VGS 0.1 V} {VGS 0.6 V}}
 } {
     test predictions-2.$name "$name.patch gives the same sizes and fails its comparison" -body {
         if {$failed($name)} {
@@ -138,12 +127,13 @@ foreach {name keys unit low high} {
         set rows [table_rows $stdout]
         set results {}
         foreach key $keys {
-            lassign [dict get $rows $key] error result
-            set value [$unit $error]
-            lappend results [list $result [expr {$value >= $low && $value <= $high}]]
+            lassign [dict get $rows $key] error result prediction measured
+            lassign [dict get $::built $key] built_error built_result built_prediction built_measured
+            lappend results [list $result [expr {abs($prediction / (2.0 * $built_prediction) - 1.0) < 1e-3}] \
+                [expr {$measured == $built_measured}]]
         }
         list $same $status [lsort -unique $results]
-    } -result {1 1 {{MISS 1}}}
+    } -result {1 1 {{MISS 1 1}}}
 }
 
 finish

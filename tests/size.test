@@ -452,4 +452,112 @@ test size-9.3 {a missing table names the sweep that builds it} -body {
     empis::size::load_tables [file join $scratch no_tables] $design $fixed
 } -returnCodes error -match glob -result {missing table *no_tables/nfet_01v8_lvt/w2um/0.35um_tt_-40C.tsv (empis sweep -device nfet_01v8_lvt -l 0.35 -w 2 builds it)}
 
+# the boost-current estimate
+
+test size-10.1 {a device wider than the finger limit is split into equal fingers, whole or not} -body {
+    set limit [dict create finger_w_max 5]
+    list [empis::size::finger_width $limit 9] [empis::size::finger_width $limit 5] \
+        [empis::size::finger_width $limit 5.01] [empis::size::finger_width $limit 0.84] \
+        [empis::size::finger_width [dict create finger_w_max 2.5] 6]
+} -result {4.5 5.0 2.51 0.84 2.0}
+
+test size-10.2 {the phases of the default point: 115 ns of track and 115 ns of PH2 in 250 ns} -body {
+    lmap {name fraction} [empis::size::phase_fractions $design] {format "%s %.2f" $name $fraction}
+} -result {{track 0.46} {hold 0.54} {ph2 0.46} {no_ph2 0.54} {gaps 0.08}}
+
+test size-10.3 {the design point's tables: the main finger at every corner and each estimate device once at fs 85 C} -body {
+    set sweeps [empis::size::sweeps $design $fixed]
+    set finger [lsearch -all -inline -glob $sweeps {-device nfet_01v8_lvt -l 0.35 -w 2 *}]
+    set hot [lsearch -all -inline -glob $sweeps {* -corner fs -temp 85}]
+    list [llength $sweeps] [llength $finger] [llength [lsort -unique $sweeps]] \
+        [expr {{-device pfet_01v8_lvt -l 0.35 -w 4.5 -corner fs -temp 85} in $hot}] \
+        [expr {{-device pfet_01v8_lvt -l 1 -w 0.42 -corner fs -temp 85} in $hot}]
+} -result {29 15 29 1 1}
+
+test size-10.4 {empis size -sweeps prints the same list and sizes nothing} -body {
+    set folder [file join $scratch sweeps_out]
+    set text [exec [info nameofexecutable] [file join $root bin empis] size $default_design -sweeps -out $folder]
+    list [expr {[split $text \n] eq [empis::size::sweeps $design $fixed]}] [file exists $folder]
+} -result {1 0}
+
+test size-10.5 {a missing table of the estimate names the sweep that builds it} -body {
+    empis::size::estimate_tables [file join $scratch no_tables] $design $fixed
+} -returnCodes error -match glob -result {missing table *no_tables/*/w*um/*_fs_85C.tsv (empis sweep -device * -l * -w * -corner fs -temp 85 builds it)}
+
+# parts of the estimate of the default point, against the tables and hand sums
+set estimate_tables [empis::size::load_tables $tables_folder $design $fixed]
+set estimate_handles [empis::size::estimate_tables $tables_folder $design $fixed]
+set estimate_sizes [dict replace $fixed main_w 4 main_fingers 2 cs_units 4 cb_units 10]
+set estimate [empis::size::boost_current $estimate_tables $estimate_handles $design $estimate_sizes]
+proc part {estimate name} {
+    foreach {part kind amps text} [dict get $estimate parts] {
+        if {$part eq $name} {
+            return $amps
+        }
+    }
+    error "no part $name"
+}
+
+test size-10.6 {INV1_P leaks for the 46 % of track from two 4.5 um fingers at VSG = 0 and VSD = VDD} -body {
+    set handle [empis::table::load [empis::table::path $tables_folder pfet_01v8_lvt 0.35 fs 85 4.5]]
+    set hand [expr {0.46 * 9 * [empis::table::lookup $handle ioff_0v7_a_um 0.7 0.0 0.0]}]
+    empis::table::free $handle
+    close_to [part $estimate leak_INV1_P] $hand 1e-9
+} -result 1
+
+test size-10.7 {the doubler draws 2 Cd (2 VDD - GB) a period, Cd at the low capacitor corner} -body {
+    set cd [expr {6 * [empis::size::unit_cap $estimate_tables $fixed low]}]
+    set gb [empis::size::doubled_clock $estimate_tables $design $estimate_sizes {fs 85} low]
+    close_to [part $estimate doubler] [expr {2 * 4e6 * $cd * (1.4 - $gb)}] 1e-9
+} -result 1
+
+test size-10.8 {the doubled clock with Cd alone and no load is 2 VDD, and the allowance lowers it by Cd/(Cd + C)} -body {
+    set bare [dict replace $design wire_doubler_ff 0.0]
+    set with [empis::size::doubled_clock $estimate_tables $design $estimate_sizes {fs 85} low]
+    set without [empis::size::doubled_clock $estimate_tables $bare $estimate_sizes {fs 85} low]
+    set cd [expr {6 * [empis::size::unit_cap $estimate_tables $fixed low]}]
+    # without the allowance 1.4 V = GB (Cd + Cg)/Cd, so Cg = Cd (1.4/GB - 1)
+    set gates [expr {$cd * (1.4 / $without - 1.0)}]
+    list [expr {$without < 1.4}] [close_to $with [expr {1.4 * $cd / ($cd + $gates + 75.5e-15)}] 0.01]
+} -result {1 1}
+
+test size-10.9 {seven driven clock nets carry the wiring allowance once a period, and CDB its own} -body {
+    list [close_to [part $estimate wiring_clocks] [expr {4e6 * 7 * 18.6e-15 * 0.7}] 1e-9] \
+        [close_to [part $estimate wiring_CDB] [expr {4e6 * 72.3e-15 * 0.7}] 1e-9]
+} -result {1 1}
+
+test size-10.10 {the total is the sum of its parts, about two thirds of it from charge at the default point} -body {
+    set sum 0.0
+    set charge 0.0
+    foreach {name kind amps text} [dict get $estimate parts] {
+        set sum [expr {$sum + $amps}]
+        if {$kind eq "charge"} {
+            set charge [expr {$charge + $amps}]
+        }
+    }
+    list [close_to [dict get $estimate total] $sum 1e-12] [expr {$charge / $sum > 0.3 && $charge / $sum < 0.7}] \
+        [dict get $estimate corner] [dict get $estimate cap]
+} -result {1 1 {fs 85} low}
+
+test size-10.11 {twice the clock doubles every charge part and leaves every leakage part alone} -body {
+    set fast [dict replace $design clock_hz 8e6 ph1_fall_ns 57.5 ph2_rise_ns 62.5 ph2_fall_ns 120]
+    set twice [empis::size::boost_current $estimate_tables $estimate_handles $fast $estimate_sizes]
+    set ratios {charge {} leakage {}}
+    foreach {name kind amps text} [dict get $estimate parts] {
+        if {$amps > 0} {
+            dict lappend ratios $kind [format %.3f [expr {[part $twice $name] / $amps}]]
+        }
+    }
+    dict map {kind values} $ratios {lsort -unique $values}
+} -result {charge 2.000 leakage 1.000}
+
+foreach corner [dict get $estimate_tables corners] {
+    foreach role {main nfet pfet clamp connect} {
+        empis::table::free [dict get $estimate_tables $role $corner]
+    }
+}
+dict for {geometry handle} $estimate_handles {
+    empis::table::free $handle
+}
+
 finish

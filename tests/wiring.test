@@ -99,7 +99,7 @@ test wiring-1.5 {the nets of each class, named case-insensitively} -body {
     list [members $result positive wire_gate_follow_ff] [members $result positive wire_top_follow_ff] \
         [members $result positive wire_gate_fixed_ff] [members $result positive wire_out_ff] \
         [dict get $result positive default] [dict get $result negative default]
-} -result {{cbbp xhp_bd sp} {cbbp xhp_bd sp} {bp cbbn cbtn gb gn inn net_n23_34_n0_13 ph1 ph2b sn vdd vss xhn_bd} {bp cbbn cbbp cbtn gb gn inn net_n23_34_n0_13 ph1 ph2b sn vdd vss xhn_bd xhp_bd} {cbbn cbtn gn net_n23_34_n0_13 sn xhn_bd} {cbbp cbtp gp net_n23_34_n0_13 sp xhp_bd}}
+} -result {{cbbp xhp_bd sp} {cbbp xhp_bd sp} {bp cbbn cbtn cdb cdt gb gn inn net_n23_34_n0_13 p1b p1b2 ph1 ph1db ph2b rchn rchp sn tgc vdd vss xhn_bd} {bp cbbn cbbp cbtn cdb cdt gb gn inn net_n23_34_n0_13 p1b p1b2 ph1 ph1db ph2b rchn rchp sn tgc vdd vss xhn_bd xhp_bd} {cbbn cbtn gn net_n23_34_n0_13 sn xhn_bd} {cbbp cbtp gp net_n23_34_n0_13 sp xhp_bd}}
 
 test wiring-1.6 {the gate's nets carry their own coupling, and a net without one carries 0} -body {
     set nets [dict get [wiring::allowance $halves] positive wire_gate_fixed_ff nets]
@@ -129,6 +129,73 @@ test wiring-1.8 {the command prints the table and the nets of each class, with t
     "  wire_gate_follow_ff 13.000: cbbp 3.000, xhp_bd 4.000, SP 6.000" \
     [list "  fixed by default (no class names them): cbbn, cbtn, gn, net_n23_34_n0_13, SN, xhn_bd" \
         "  fixed by default (no class names them): cbbp, cbtp, gp, net_n23_34_n0_13, SP, xhp_bd"]]
+
+# Driven nets of the hand-made netlist, worked by hand in fF. Clocks: p1b
+# to VDD 4, VSS 6 (spelled P1B) and p1b2 2, so 12; p1b2 to p1b 2 and VSS 5,
+# so 7; ph2b to gn 1, VSS 3 and VDD 4, so 8; tgc to VSS 16 and ph1db 3, so
+# 19; ph1db to tgc 3 and VDD 2, so 5; rchp to VSS 6 and rchn 1, so 7; rchn
+# to VSS 4 and rchp 1, so 5. Their mean is 63 / 7 = 9, which no single net
+# carries. Doubler: gb to gp 0.5, VDD 10 and cdb 8, so 18.5; cdt to VSS 20
+# and cdb 30, so 50; together 68.5, and 75.5 if the 7 fF from gb to cdt
+# (spelled CDT) were counted. cdb to cdt 30, gb 8, VSS 25 and VDD 3, so 66.
+
+proc driven {result key} {
+    wiring::femto [dict get $result driven $key value]
+}
+
+# Each net of a key's groups with its capacitance in fF
+proc driven_nets {result key} {
+    set listed {}
+    foreach group [dict get $result driven $key groups] {
+        foreach {net farads} [dict get $group nets] {
+            lappend listed $net [wiring::femto $farads]
+        }
+    }
+    return $listed
+}
+
+test wiring-1.9 {each clock net carries its total to every other net, and wire_clock_ff is their mean} -body {
+    set result [wiring::allowance $halves]
+    list [driven_nets $result wire_clock_ff] [driven $result wire_clock_ff]
+} -result {{p1b 12.000 p1b2 7.000 ph2b 8.000 tgc 19.000 ph1db 5.000 rchp 7.000 rchn 5.000} 9.000}
+
+test wiring-1.10 {wire_doubler_ff sums gb and cdt to every other net, without the capacitor from gb to cdt} -body {
+    set result [wiring::allowance $halves]
+    list [driven_nets $result wire_doubler_ff] [driven $result wire_doubler_ff] \
+        [wiring::femto [dict get [lindex [dict get $result driven wire_doubler_ff groups] 0] within]]
+} -result {{gb 18.500 cdt 50.000} 68.500 7.000}
+
+test wiring-1.11 {the capacitor from gb to cdt is left out with cdt named first} -body {
+    set path [halves_with cdt_first.spice "Cw53 gb CDT 7e-15" "Cw53 CDT gb 7e-15"]
+    set result [wiring::allowance $path]
+    list [driven_nets $result wire_doubler_ff] [driven $result wire_doubler_ff]
+} -result {{gb 18.500 cdt 50.000} 68.500}
+
+test wiring-1.12 {the capacitors from gb to cdt are left out in both orders at once} -body {
+    set path [halves_with both_orders.spice "Cw53 gb CDT 7e-15" "Cw53 gb CDT 3e-15\nCw59 cdt GB 4e-15"]
+    set result [wiring::allowance $path]
+    list [driven_nets $result wire_doubler_ff] [driven $result wire_doubler_ff]
+} -result {{gb 18.500 cdt 50.000} 68.500}
+
+test wiring-1.13 {wire_cdb_ff is the total of cdb to every other net} -body {
+    set result [wiring::allowance $halves]
+    list [driven_nets $result wire_cdb_ff] [driven $result wire_cdb_ff]
+} -result {{cdb 66.000} 66.000}
+
+test wiring-1.14 {the command prints the driven nets after the halves} -body {
+    lassign [run_wiring $halves] status stdout stderr
+    set lines [split $stdout \n]
+    set start [lsearch -exact $lines "Wiring capacitance of the driven nets to every other net, fF"]
+    list $status $stderr [expr {$start > [lsearch -glob $lines "negative half:*"]}] [lrange $lines $start+2 end]
+} -result [list 0 {} 1 [list \
+    "key                        value" \
+    "wire_clock_ff              9.000" \
+    "wire_doubler_ff           68.500" \
+    "wire_cdb_ff               66.000" \
+    "" \
+    "  wire_clock_ff 9.000, mean of 7: p1b 12.000, p1b2 7.000, ph2b 8.000, tgc 19.000, ph1db 5.000, rchp 7.000, rchn 5.000" \
+    "  wire_doubler_ff 68.500: gb 18.500 + CDT 50.000 (gb to CDT 7.000 left out)" \
+    "  wire_cdb_ff 66.000: cdb 66.000"]]
 
 # Netlists that must fail
 
@@ -187,5 +254,23 @@ test wiring-2.8 {the command fails with the reason and exit status 1, and with n
     list [run_wiring [file join $cases no_gp.spice]] [run_wiring]
 } -result [list [list 1 {} "wiring: [file join $cases no_gp.spice]: net gp of the positive half is on no parasitic capacitor"] \
     {2 {} {usage: tclsh studies/sizing/wiring.tcl NETLIST}}]
+
+set number 0
+foreach net {p1b p1b2 ph2b tgc ph1db rchp rchn gb cdt cdb} key {
+    wire_clock_ff wire_clock_ff wire_clock_ff wire_clock_ff wire_clock_ff wire_clock_ff wire_clock_ff
+    wire_doubler_ff wire_doubler_ff wire_cdb_ff
+} {
+    incr number
+    test wiring-2.9.$number "a netlist without the driven net $net fails" -body {
+        set lines [lsearch -all -inline -not -regexp [split [viewFile $halves] \n] "(?i)^C\\S* (\\S+ )?$net\\M"]
+        wiring::allowance [write_file no_$net.spice [join $lines \n]\n]
+    } -returnCodes error -match glob -result "*/no_$net.spice: net $net of $key is on no parasitic capacitor"
+}
+
+test wiring-2.10 {the command fails naming a missing driven net} -body {
+    set lines [lsearch -all -inline -not -regexp [split [viewFile $halves] \n] {(?i)^C\S* (\S+ )?cdb\M}]
+    set path [write_file no_cdb.spice [join $lines \n]\n]
+    run_wiring $path
+} -result [list 1 {} "wiring: [file join $scratch no_cdb.spice]: net cdb of wire_cdb_ff is on no parasitic capacitor"]
 
 finish

@@ -32,6 +32,9 @@ array set ::design {
     wire_top_fixed_ff 18.6
     wire_top_follow_ff 63.8
     wire_out_ff 59.8
+    wire_clock_ff 18.6
+    wire_doubler_ff 75.5
+    wire_cdb_ff 72.3
 }
 
 # The noise target is 17.5 uVrms, not the 17 uVrms of the plan: at the kit's
@@ -86,4 +89,5 @@ array set ::fixed {
     nand_p_l 0.35
     nand_keeper_w 0.42
     nand_keeper_l 1
+    finger_w_max 5
 }

@@ -43,4 +43,5 @@ array set ::size {
     nand_p_l 0.35
     nand_keeper_w 0.42
     nand_keeper_l 1
+    finger_w_max 5
 }

@@ -55,6 +55,7 @@ and to stdout, and the command fails when a comparison misses its bound.
         bootstrap_switch CBT CBB wire_top_follow_ff  CWIRE_TOP_FOLLOW
         sampler          SP  VSS wire_out_ff         CWIRE_SP
         sampler          SN  VSS wire_out_ff         CWIRE_SN
+        sampler          GB  VSS wire_doubler_ff     CWIRE_GB
     }
 
     variable design_keys {vdd vcm clock_hz ph1_rise_ns ph1_fall_ns ph2_rise_ns ph2_fall_ns edge_ns}
@@ -64,8 +65,8 @@ and to stdout, and the command fails when a comparison misses its bound.
         vgs_process vgs_temp vgs_cap vgs_vin vgs_v
     }
 
-    # predictions that the noise bench holds, not these runs
-    variable other_keys {noise_temp noise_cap noise_uvrms}
+    # predictions that the sign-off's noise and boost benches hold (empis figures), not these runs
+    variable other_keys {noise_temp noise_cap noise_uvrms current_process current_temp current_cap current_ua}
     variable cap_corners {nom low high}
 
     # a field of a wrdata line

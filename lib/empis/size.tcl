@@ -19,7 +19,7 @@ namespace eval empis::size {
         ph1_rise_ns ph1_fall_ns noise_target_uvrms settle_error gate_rise_ns
         tau_fraction vgs_target_fraction vmax_v main_finger_w main_w_max
         cb_units_max wire_gate_fixed_ff wire_gate_follow_ff wire_top_fixed_ff
-        wire_top_follow_ff wire_out_ff
+        wire_top_follow_ff wire_out_ff wire_clock_ff wire_doubler_ff wire_cdb_ff
     }
     variable computed_keys {cs_units cb_units main_w main_fingers}
     variable fixed_keys {
@@ -29,6 +29,7 @@ namespace eval empis::size {
         doubler_down_w inv1_n_w inv1_p_w inv1_p_l inv2_n_w inv2_p_w inv2_p_l
         inv3_n_w inv3_p_w inv3_p_l inv7_n_w inv7_p_w inv7_p_l inv4_n_w
         inv4_p_w nand_n_w nand_p_w nand_p_l nand_keeper_w nand_keeper_l
+        finger_w_max
     }
 
     # Devices of the block as the schematic draws them: cell, name, kind,
@@ -72,6 +73,58 @@ namespace eval empis::size {
         bootstrap_switch NORP2 pfet {RCH G NOR_MID VDD}
         bootstrap_switch NORN1 nfet {RCH PH2B VSS VSS}
         bootstrap_switch NORN2 nfet {RCH G VSS VSS}
+    }
+
+    # The boost current is estimated at fs, the leakiest pfet_01v8_lvt of the
+    # tables at every length and temperature, and at the hottest temperature
+    # of the design point.
+    variable current_process fs
+
+    # Devices that are off with VDD across them for part of each period:
+    # name, model, width key, length (a key or um), instances, the phase in
+    # which they are off, and what sets their bias (rail: gate at the rail
+    # that holds them off and VDD across; gb_gate: gate at the doubled clock
+    # GB; gb_drain: GB across)
+    variable leakers {
+        INV1_P pfet_01v8_lvt inv1_p_w inv1_p_l 1 track rail
+        INV7_P pfet_01v8_lvt inv7_p_w inv7_p_l 1 track rail
+        NANDP1 pfet_01v8_lvt nand_p_w nand_p_l 1 track rail
+        NANDP2 pfet_01v8_lvt nand_keeper_w nand_keeper_l 1 track rail
+        INV4_P pfet_01v8_lvt inv4_p_w 0.35 1 track gb_gate
+        INV2_N nfet_01v8_lvt inv2_n_w 0.35 1 track rail
+        DDOWN nfet_01v8_lvt doubler_down_w 0.35 1 track gb_drain
+        INV2_P pfet_01v8_lvt inv2_p_w inv2_p_l 1 hold rail
+        DUP pfet_01v8_lvt doubler_up_w doubler_up_l 1 hold rail
+        CONN pfet_01v8_lvt connect_w connect_l 2 hold rail
+        INV1_N nfet_01v8_lvt inv1_n_w 0.35 1 hold rail
+        INV7_N nfet_01v8_lvt inv7_n_w 0.35 1 hold rail
+        INV4_N nfet_01v8_lvt inv4_n_w 0.35 1 hold rail
+        NANDN1 nfet_01v8_lvt nand_n_w 0.35 1 hold rail
+        HELP nfet_01v8_lvt helper_w 0.35 2 hold rail
+        INV3_P pfet_01v8_lvt inv3_p_w inv3_p_l 1 ph2 rail
+        NORN1 nfet_01v8_lvt nor_n_w 0.35 2 ph2 rail
+        NORN2 nfet_01v8_lvt nor_n_w 0.35 2 ph2 rail
+        INV3_N nfet_01v8_lvt inv3_n_w 0.35 1 no_ph2 rail
+        NORP1 pfet_01v8_lvt nor_p_w 0.35 2 gaps rail
+    }
+
+    # Gates that a driver charges from VDD once a period: the net, then
+    # name, model, width key, length and instances of each gate on it. The
+    # gates on the boosted node and on GB are paid for by Cb and Cd.
+    variable loads {
+        P1B INV2_N nfet_01v8_lvt inv2_n_w 0.35 1
+        P1B INV2_P pfet_01v8_lvt inv2_p_w inv2_p_l 1
+        P1B DUP pfet_01v8_lvt doubler_up_w doubler_up_l 1
+        P1B DDOWN nfet_01v8_lvt doubler_down_w 0.35 1
+        P1B2 DISL nfet_01v8_lvt discharge_w 0.35 2
+        CDB NANDP2 pfet_01v8_lvt nand_keeper_w nand_keeper_l 1
+        CDB NANDN2 nfet_01v8_lvt nand_n_w 0.35 1
+        PH2B NORP1 pfet_01v8_lvt nor_p_w 0.35 2
+        PH2B NORN1 nfet_01v8_lvt nor_n_w 0.35 2
+        TGC CONN pfet_01v8_lvt connect_w connect_l 2
+        PH1DB DISU nfet_01v8_lvt discharge_w 0.35 2
+        RCH RECH nfet_01v8_lvt recharge_w 0.35 2
+        RCH BODYH nfet_01v8_lvt body_w 0.35 2
     }
 }
 
@@ -343,11 +396,21 @@ proc empis::size::clamp_leakage {tables design fixed corner top} {
         return 0.0
     }
     set handle [dict get $tables clamp $corner]
-    set temp [lindex $corner 1]
+    expr {[off_current $handle $top 0.0 $across [lindex $corner 1]] * [dict get $fixed clamp_w]}
+}
+
+# Drain current per um of a device with its source at vin, its gate at vgs
+# and across volts from drain to source, from the leakage columns: log-linear
+# between columns, and with DIBL and the subthreshold 1 - exp(-VDS/Vt) below
+# the first
+proc empis::size::off_current {handle vin vgs across temp} {
+    if {$across <= 0} {
+        return 0.0
+    }
     set thermal [expr {$empis::size::boltzmann * ($temp + 273.15) / $empis::size::electron}]
     set points {}
     foreach {vds column} {0.25 ioff_0v25_a_um 0.7 ioff_0v7_a_um 1.3 ioff_1v3_a_um 1.4 ioff_1v4_a_um} {
-        lappend points $vds [empis::table::lookup $handle $column $top 0.0 0.0]
+        lappend points $vds [empis::table::lookup $handle $column $vin $vgs 0.0]
     }
     lassign $points v1 i1 v2 i2
     if {$across <= $v1} {
@@ -367,7 +430,7 @@ proc empis::size::clamp_leakage {tables design fixed corner top} {
             }
         }
     }
-    expr {$current * [dict get $fixed clamp_w]}
+    return $current
 }
 
 # Track time over which the node leaks before the boost bench samples it,
@@ -493,7 +556,8 @@ proc empis::size::input_levels {design} {
 }
 
 # Doubled clock GB in track: Cd, charged to VDD in hold, lifts GB from VSS
-# and shares its charge with the gates on GB, Cd GB + Cg GB = 2 Cd VDD
+# and shares its charge with the gates and the wiring on GB,
+# Cd GB + Cg GB = 2 Cd VDD
 proc empis::size::doubled_clock {tables design fixed corner cap} {
     set vdd [dict get $design vdd]
     set vcm [dict get $design vcm]
@@ -506,7 +570,7 @@ proc empis::size::doubled_clock {tables design fixed corner cap} {
         set helper [expr {2 * [dict get $fixed helper_w] * [empis::table::lookup $nfet cgg_f_um $vdd 0.0 0.7]}]
         set inverter [expr {[dict get $fixed inv4_n_w] * [empis::table::lookup $nfet cgg_f_um 0.0 [expr {$gb / 2.0}] 0.0]
             + [dict get $fixed inv4_p_w] * [empis::table::lookup $pfet cgg_f_um $vdd [expr {$vdd - $gb / 2.0}] 0.0]}]
-        set load [expr {$bottom + $helper + $inverter}]
+        set load [expr {$bottom + $helper + $inverter + [dict get $design wire_doubler_ff] * 1e-15}]
         set gb [expr {2.0 * $cd * $vdd / ($cd + $load)}]
     }
     return $gb
@@ -692,6 +756,181 @@ proc empis::size::predictions {tables design fixed result} {
         vgs_v $vgs boosts $boosts
 }
 
+# Equation 5: boost current
+
+# Width of each finger of a device, as the layout draws it
+proc empis::size::finger_width {fixed width} {
+    set fingers [expr {max(1, int(ceil(double($width) / [dict get $fixed finger_w_max] - 1e-9)))}]
+    expr {round(double($width) / $fingers * 100.0) / 100.0}
+}
+
+proc empis::size::fixed_value {fixed value} {
+    if {[string is double -strict $value]} {
+        return $value
+    }
+    dict get $fixed $value
+}
+
+# Model, length and finger width of every device that the current estimate
+# reads, each once
+proc empis::size::estimate_geometries {fixed} {
+    variable leakers
+    variable loads
+    set geometries {}
+    foreach {name model width length count phase gate} $leakers {
+        lappend geometries [list $model [fixed_value $fixed $length] [finger_width $fixed [dict get $fixed $width]]]
+    }
+    foreach {net name model width length count} $loads {
+        lappend geometries [list $model [fixed_value $fixed $length] [finger_width $fixed [dict get $fixed $width]]]
+    }
+    lsort -unique $geometries
+}
+
+# Tables that the sizing reads beyond the standard set of empis sweep, as
+# empis sweep options, one table each: the main switch at its finger width
+# at every corner, and each device of the current estimate at its finger
+# width
+proc empis::size::sweeps {design fixed} {
+    variable current_process
+    set tables {}
+    foreach process $empis::kit::corners {
+        foreach temp $empis::kit::temperatures {
+            lappend tables [list nfet_01v8_lvt [dict get $fixed main_l] [dict get $design main_finger_w] $process $temp]
+        }
+    }
+    foreach geometry [estimate_geometries $fixed] {
+        lappend tables [list {*}$geometry $current_process [dict get $design temp_high]]
+    }
+    set result {}
+    set seen {}
+    foreach table $tables {
+        lassign $table model length width process temp
+        set length [empis::sweep::format_length $length]
+        set width [empis::sweep::format_length $width]
+        set options [list -device $model -l $length -w $width -corner $process -temp $temp]
+        if {$options ni $seen} {
+            lappend seen $options
+            lappend result $options
+        }
+    }
+    return $result
+}
+
+proc empis::size::estimate_tables {folder design fixed} {
+    variable current_process
+    set handles {}
+    foreach geometry [estimate_geometries $fixed] {
+        lassign $geometry model length width
+        set path [empis::table::path $folder $model $length $current_process [dict get $design temp_high] $width]
+        if {![file isfile $path]} {
+            fail "missing table $path (empis sweep -device $model -l $length -w $width -corner $current_process -temp [dict get $design temp_high] builds it)"
+        }
+        dict set handles $geometry [empis::table::load $path]
+    }
+    return $handles
+}
+
+# Fraction of the period that each phase of the leakage list takes
+proc empis::size::phase_fractions {design} {
+    set period [expr {1e9 / [dict get $design clock_hz]}]
+    set track [expr {([dict get $design ph1_fall_ns] - [dict get $design ph1_rise_ns]) / $period}]
+    set ph2 [expr {([dict get $design ph2_fall_ns] - [dict get $design ph2_rise_ns]) / $period}]
+    dict create track $track hold [expr {1.0 - $track}] ph2 $ph2 no_ph2 [expr {1.0 - $ph2}] \
+        gaps [expr {1.0 - $track - $ph2}]
+}
+
+# Average current drawn from VDD at the current process, the hottest
+# temperature and the low capacitor corner: the clock frequency times the
+# charge that each period draws, plus the off-current of every device that
+# is off with VDD across it. Returns the total and its parts, each a list of
+# name, kind, amps and what it is.
+proc empis::size::boost_current {tables handles design fixed} {
+    variable current_process
+    variable leakers
+    variable loads
+    set vdd [dict get $design vdd]
+    set clock [dict get $design clock_hz]
+    set temp [dict get $design temp_high]
+    set corner [list $current_process $temp]
+    set parts {}
+
+    # Cb recharge: in hold the clamp puts back what Cb handed to the gate
+    # node at the start of track, over the input range
+    set cb [cb_total $tables $design $fixed low [dict get $fixed cb_units]]
+    set top_fixed [expr {[dict get $design wire_top_fixed_ff] * 1e-15}]
+    set levels [input_levels $design]
+    set charge 0.0
+    foreach vin $levels {
+        set start [start_vgs $tables $design $fixed $corner $vin $cb]
+        set charge [expr {$charge + ($cb + $top_fixed) * ($vdd - $start) / [llength $levels]}]
+    }
+    lappend parts cb_recharge charge [expr {2 * $clock * $charge}] \
+        [format "Cb of both halves, %.1f fC a period each, mean over the input range" [expr {$charge * 1e15}]]
+
+    # doubler: INV2 lifts the Cd bottom plate in track and the doubler
+    # clamp refills Cd in hold, each by the charge that GB and its wiring
+    # took; INV2 also charges the wiring of CDB, most of it the bottom plate
+    # of Cd
+    set cd [expr {[dict get $fixed cd_units] * [unit_cap $tables $fixed low]}]
+    set gb [doubled_clock $tables $design $fixed $corner low]
+    set charge [expr {$cd * (2.0 * $vdd - $gb)}]
+    lappend parts doubler charge [expr {2 * $clock * $charge}] \
+        [format "Cd %.1f fF gives %.1f fC to GB at %.3f V, drawn once by INV2 and once by the doubler clamp" \
+            [expr {$cd * 1e15}] [expr {$charge * 1e15}] $gb]
+    set wiring [expr {[dict get $design wire_cdb_ff] * 1e-15}]
+    lappend parts wiring_CDB charge [expr {$clock * $wiring * $vdd}] \
+        [format "wiring of CDB, %.1f fF" [expr {$wiring * 1e15}]]
+
+    # gates and wiring of the driven nets
+    set nets {}
+    foreach {net name model width length count} $loads {
+        set finger [finger_width $fixed [dict get $fixed $width]]
+        set handle [dict get $handles [list $model [fixed_value $fixed $length] $finger]]
+        set source [expr {$model eq "pfet_01v8_lvt" ? $vdd : 0.0}]
+        set gate [expr {$count * [dict get $fixed $width] * [integral $handle cgg_f_um $source vgs 0.0 $vdd 0.0]}]
+        if {![dict exists $nets $net]} {
+            dict set nets $net 0.0
+        }
+        dict set nets $net [expr {[dict get $nets $net] + $gate}]
+    }
+    dict for {net charge} $nets {
+        lappend parts gates_$net charge [expr {$clock * $charge}] \
+            [format "gates on %s, %.1f fC a period" $net [expr {$charge * 1e15}]]
+    }
+    set clock_nets 0
+    foreach net [dict keys $nets] {
+        if {$net ne "CDB"} {
+            incr clock_nets [expr {$net eq "RCH" ? 2 : 1}]
+        }
+    }
+    set wiring [expr {[dict get $design wire_clock_ff] * 1e-15}]
+    lappend parts wiring_clocks charge [expr {$clock * $clock_nets * $wiring * $vdd}] \
+        [format "wiring of the %d driven clock nets other than CDB, %.1f fF each" $clock_nets [expr {$wiring * 1e15}]]
+
+    # off devices
+    set fractions [phase_fractions $design]
+    foreach {name model width length count phase gate} $leakers {
+        set finger [finger_width $fixed [dict get $fixed $width]]
+        set handle [dict get $handles [list $model [fixed_value $fixed $length] $finger]]
+        set across $vdd
+        set off 0.0
+        switch $gate {
+            gb_gate {set off [expr {$vdd - $gb}]}
+            gb_drain {set across $gb}
+        }
+        set source [expr {$model eq "pfet_01v8_lvt" ? $vdd : 0.0}]
+        set current [expr {$count * [dict get $fixed $width] * [off_current $handle $source $off $across $temp]}]
+        lappend parts leak_$name leakage [expr {[dict get $fractions $phase] * $current}] \
+            [format "%s off in %s, %.1f nA while off" $name $phase [expr {$current * 1e9}]]
+    }
+
+    set total 0.0
+    foreach {name kind amps text} $parts {
+        set total [expr {$total + $amps}]
+    }
+    dict create total $total parts $parts corner $corner cap low
+}
+
 # Whole sizing of a design point, as a dict
 proc empis::size::run {design_path table_folder} {
     variable devices
@@ -704,6 +943,11 @@ proc empis::size::run {design_path table_folder} {
     set ceiling [boosted_ceiling $tables $design $sizes]
     set check [terminal_check $devices [net_ranges $design [dict get $ceiling top]] [dict get $design vmax_v]]
     set prediction [predictions $tables $design $sizes $result]
+    set handles [estimate_tables $table_folder $design $sizes]
+    dict set result current [boost_current $tables $handles $design $sizes]
+    dict for {geometry handle} $handles {
+        empis::table::free $handle
+    }
     dict set result ceiling $ceiling
     dict set result check $check
     dict set result prediction $prediction
@@ -758,6 +1002,10 @@ proc empis::size::predictions_text {design_path result} {
     lappend lines "    vgs_v {[lmap value [dict get $prediction vgs_v] {number $value}]}"
     lappend lines "    noise_temp [number [dict get $result design temp_high]]" "    noise_cap low"
     lappend lines "    noise_uvrms [number [dict get $cs noise_uvrms]]"
+    set current [dict get $result current]
+    lassign [dict get $current corner] process temp
+    lappend lines "    current_process $process" "    current_temp $temp" "    current_cap [dict get $current cap]"
+    lappend lines "    current_ua [number [expr {[dict get $current total] * 1e6}]]"
     lappend lines "\}"
     return "[join $lines \n]\n"
 }
@@ -867,6 +1115,31 @@ proc empis::size::report_text {design_path table_folder result} {
         [dict get $check value] [dict get $check pair] [dict get $check cell] [dict get $check name] [number [dict get $design vmax_v]]]
     lappend out ""
 
+    set current [dict get $result current]
+    lappend out "## Boost current" ""
+    lappend out [format "The average current that the block draws from VDD is estimated at %s, %s C and the low capacitor corner, where the PMOS leak most. Each period draws the charge that Cb and Cd hand out and that the drivers put on their gates and on the wiring allowance of their nets, at %s MHz, and every device that is off with VDD across it leaks for its part of the period, at its finger width (at most %s um, as the layout draws it). Junction capacitance is in no table and is left out, and so are stacks of two devices that are both off." \
+        [lindex [dict get $current corner] 0] [number [lindex [dict get $current corner] 1]] \
+        [number [expr {[dict get $design clock_hz] / 1e6}]] [number [dict get $sizes finger_w_max]]]
+    lappend out ""
+    lappend out "| Part | Kind | Current (uA) | Share | What it is |" "|---|---|---|---|---|"
+    set rows {}
+    foreach {name kind amps text} [dict get $current parts] {
+        lappend rows [list $name $kind $amps $text]
+    }
+    foreach row [lsort -real -decreasing -index 2 $rows] {
+        lassign $row name kind amps text
+        lappend out [format "| %s | %s | %.3f | %.1f %% | %s |" $name $kind [expr {$amps * 1e6}] \
+            [expr {100.0 * $amps / [dict get $current total]}] $text]
+    }
+    set sums {charge 0.0 leakage 0.0}
+    foreach {name kind amps text} [dict get $current parts] {
+        dict set sums $kind [expr {[dict get $sums $kind] + $amps}]
+    }
+    lappend out ""
+    lappend out [format "The estimate is %.3f uA: %.3f uA of charge and %.3f uA of leakage." \
+        [expr {[dict get $current total] * 1e6}] [expr {[dict get $sums charge] * 1e6}] [expr {[dict get $sums leakage] * 1e6}]]
+    lappend out ""
+
     lappend out "## Fixed sizes" ""
     lappend out "The clock drivers, the doubler and the boost network's small devices are not computed. Their values are kept in the design point, as the boost-network repair left them:" ""
     lappend out "| Size | Value |" "|---|---|"
@@ -888,6 +1161,8 @@ proc empis::size::report_text {design_path table_folder result} {
         lappend out [format "| boosted VGS at the end of track | %s | %.3f | %.4f V |" $vgs_corner $vin $vgs]
     }
     lappend out [format "| in-band kT/C noise | %s C, cap low | | %.2f uVrms |" [number [dict get $design temp_high]] [dict get $cs noise_uvrms]]
+    lappend out [format "| average boost supply current | %s | | %.3f uA |" \
+        [corner_name [dict get $current corner] low] [expr {[dict get $current total] * 1e6}]]
     return "[join $out \n]\n"
 }
 
@@ -911,21 +1186,28 @@ proc empis::size::balance_terms {result vin vgs} {
 
 # empis size DESIGN ?-tables DIR? ?-out DIR?
 proc empis::size::command {arguments} {
-    set usage {usage: empis size DESIGN.tcl ?-tables DIR? ?-out DIR?
+    set usage {usage: empis size DESIGN.tcl ?-tables DIR? ?-out DIR? ?-sweeps?
 
 Sizes Cs, Cb and the main switch of the design point from the device tables
 and writes sizes.tcl, predictions.tcl and sizing.md into the -out folder.
 
   -tables DIR   device tables (default: build/tables)
-  -out DIR      output folder (default: build/sampler)}
+  -out DIR      output folder (default: build/sampler)
+  -sweeps       print the empis sweep options of each table that the design
+                point needs beyond the standard set, one a line, and size nothing}
     set tables build/tables
     set out build/sampler
     set design ""
+    set list_sweeps 0
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments option]
         if {$option in {-help --help -h}} {
             puts $usage
             return
+        }
+        if {$option eq "-sweeps"} {
+            set list_sweeps 1
+            continue
         }
         if {$option in {-tables -out}} {
             if {[llength $arguments] == 0} {
@@ -939,7 +1221,7 @@ and writes sizes.tcl, predictions.tcl and sizing.md into the -out folder.
             continue
         }
         if {[string index $option 0] eq "-"} {
-            empis::cli::usage_error "size: unknown option '$option' (known: -tables, -out, -help)" $usage
+            empis::cli::usage_error "size: unknown option '$option' (known: -tables, -out, -sweeps, -help)" $usage
         }
         if {$design ne ""} {
             empis::cli::usage_error "size: one design point only, not '$design' and '$option'" $usage
@@ -948,6 +1230,13 @@ and writes sizes.tcl, predictions.tcl and sizing.md into the -out folder.
     }
     if {$design eq ""} {
         empis::cli::usage_error "size: no design point given" $usage
+    }
+    if {$list_sweeps} {
+        set point [read_design $design]
+        foreach options [sweeps [dict get $point design] [dict get $point fixed]] {
+            puts $options
+        }
+        return
     }
 
     set result [run $design $tables]

@@ -1,4 +1,4 @@
-# Wiring capacitance of each sampler half, from the parasitics of a flat extracted netlist
+# Wiring capacitance of the sampler halves and the driven nets, from a flat extracted netlist
 
 namespace eval wiring {
     # gate, top plate of Cb, and the nets that follow the input in track
@@ -16,6 +16,16 @@ namespace eval wiring {
     }
 
     variable keys {wire_gate_fixed_ff wire_gate_follow_ff wire_top_fixed_ff wire_top_follow_ff wire_out_ff}
+
+    # Nets that the block's own drivers charge from VDD every period, as
+    # groups. A key is the mean over its groups of the capacitance from each
+    # group to every net outside it, so the coupling between gb and cdt is
+    # left out.
+    variable driven {
+        wire_clock_ff {p1b p1b2 ph2b tgc ph1db rchp rchn}
+        wire_doubler_ff {{gb cdt}}
+        wire_cdb_ff {cdb}
+    }
 
     # SPICE scale suffixes that a value may carry
     variable scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
@@ -178,10 +188,58 @@ proc wiring::half {capacitors nets name} {
     return $result
 }
 
-# Both halves and their mean, in F
+# Capacitance in F from each net of a group to every net outside it, as
+# {net farads ...}
+proc wiring::outward {capacitors group} {
+    set listed {}
+    foreach net $group {
+        set sum 0.0
+        dict for {other farads} [couplings $capacitors $net] {
+            if {$other ni $group} {
+                set sum [expr {$sum + $farads}]
+            }
+        }
+        lappend listed $net $sum
+    }
+    return $listed
+}
+
+# Capacitance in F between the nets of a group
+proc wiring::within {capacitors group} {
+    set sum 0.0
+    foreach {first second farads} $capacitors {
+        if {$first ne $second && $first in $group && $second in $group} {
+            set sum [expr {$sum + $farads}]
+        }
+    }
+    return $sum
+}
+
+# The driven nets: for each key its value in F, and for each group its nets
+# {net farads ...} and the capacitance within it
+proc wiring::driven_nets {capacitors} {
+    variable driven
+    set result {}
+    dict for {key groups} $driven {
+        set total 0.0
+        set listed {}
+        foreach group $groups {
+            set nets [outward $capacitors $group]
+            foreach {net farads} $nets {
+                set total [expr {$total + $farads}]
+            }
+            lappend listed [dict create nets $nets within [within $capacitors $group]]
+        }
+        dict set result $key [dict create value [expr {$total / [llength $groups]}] groups $listed]
+    }
+    return $result
+}
+
+# Both halves and their mean, and the driven nets, in F
 proc wiring::allowance {path} {
     variable halves
     variable keys
+    variable driven
     lassign [read_netlist $path] capacitors spelling
     set nets [lsort [dict keys $spelling]]
     foreach name [dict keys $halves] {
@@ -192,6 +250,14 @@ proc wiring::allowance {path} {
             }
         }
     }
+    dict for {key groups} $driven {
+        foreach net [concat {*}$groups] {
+            if {$net ni $nets} {
+                fail "$path: net $net of $key is on no parasitic capacitor"
+            }
+        }
+    }
+
     set result [dict create spelling $spelling]
     foreach name [dict keys $halves] {
         dict set result $name [half $capacitors $nets $name]
@@ -199,6 +265,7 @@ proc wiring::allowance {path} {
     foreach key $keys {
         dict set result mean $key [expr {([dict get $result positive $key sum] + [dict get $result negative $key sum]) / 2.0}]
     }
+    dict set result driven [driven_nets $capacitors]
     return $result
 }
 
@@ -232,6 +299,35 @@ proc wiring::report {path} {
         }
         set defaults [lmap net [dict get $result $name default] {dict get $spelling $net}]
         append text "  fixed by default (no class names them): [join $defaults {, }]\n"
+    }
+
+    # driven nets
+    append text "\nWiring capacitance of the driven nets to every other net, fF\n\n"
+    append text [format "%-22s %9s\n" key value]
+    dict for {key entry} [dict get $result driven] {
+        append text [format "%-22s %9s\n" $key [femto [dict get $entry value]]]
+    }
+    append text \n
+    dict for {key entry} [dict get $result driven] {
+        set groups [dict get $entry groups]
+        set parts {}
+        foreach group $groups {
+            set listed {}
+            foreach {net farads} [dict get $group nets] {
+                lappend listed "[dict get $spelling $net] [femto $farads]"
+            }
+            set part [join $listed " + "]
+            if {[llength $listed] > 1} {
+                set names [lmap {net farads} [dict get $group nets] {dict get $spelling $net}]
+                append part " ([join $names { to }] [femto [dict get $group within]] left out)"
+            }
+            lappend parts $part
+        }
+        set label "$key [femto [dict get $entry value]]"
+        if {[llength $groups] > 1} {
+            append label ", mean of [llength $groups]"
+        }
+        append text "  $label: [join $parts {, }]\n"
     }
     return $text
 }

@@ -32,6 +32,9 @@ array set ::design {
     wire_top_fixed_ff 18.0
     wire_top_follow_ff 63.8
     wire_out_ff 59.9
+    wire_clock_ff 18.6
+    wire_doubler_ff 75.5
+    wire_cdb_ff 72.3
 }
 
 # Sizes that the equations leave alone: the clock drivers, the doubler and the
@@ -76,4 +79,5 @@ array set ::fixed {
     nand_p_l 0.35
     nand_keeper_w 0.42
     nand_keeper_l 1
+    finger_w_max 5
 }

@@ -35,5 +35,25 @@ Cw29 SN gn 3e-15
 Cw30 SN INN 4e-15
 Cw31 SN
 + VDD 1e-15
+* driven nets
+Cw40 p1b VDD 4e-15
+Cw41 P1B VSS 6e-15
+Cw42 p1b p1b2 2e-15
+Cw43 p1b2 VSS 5e-15
+Cw44 ph2b VSS 3e-15
+Cw45 ph2b VDD 4e-15
+Cw46 tgc VSS 1.6e-14
+Cw47 tgc ph1db 3e-15
+Cw48 ph1db VDD 2e-15
+Cw49 rchp VSS 6e-15
+Cw50 rchn VSS 4e-15
+Cw51 rchn rchp 1e-15
+Cw52 gb VDD 1e-14
+Cw53 gb CDT 7e-15
+Cw54 cdt VSS 2e-14
+Cw55 cdt cdb 3e-14
+Cw56 cdb gb 8e-15
+Cw57 cdb VSS 2.5e-14
+Cw58 cdb VDD 3e-15
 Rfloat0 net_n23_34_n0_13 0 1e15
 .ends sampler

@@ -21,4 +21,5 @@ array set ::design {
     wire_top_fixed_ff 17
     wire_top_follow_ff 40
     wire_out_ff 50
+    wire_doubler_ff 20
 }

@@ -5,7 +5,8 @@
 * gate is at VSS. With Cs of 0.65 pF and the 50 fF of wire_out_ff from the
 * stand-in design point, tau = 10 kOhm * 0.7 pF = 7.0 ns. The gate node sits
 * 0.6 V - 0.1 (Vin - 0.35 V) above the input, so VGS is 625 mV at 0.1 V and
-* 575 mV at 0.6 V.
+* 575 mV at 0.6 V. GB is a node of its own, only so that the wiring allowance of
+* the doubler has somewhere to go.
 .subckt sampler VDD VSS INP INN VCM PH1 PH2 SP SN BP BN
 XHP VDD VSS INP SP GP CBTP CBBP PH1 VSS VSS VSS VSS VSS bootstrap_switch
 XHN VDD VSS INN SN GN CBTN CBBN PH1 VSS VSS VSS VSS VSS bootstrap_switch
@@ -13,6 +14,7 @@ SBOTP BP VCM PH1 VSS track
 SBOTN BN VCM PH1 VSS track
 CSP BP SP 0.65p
 CSN BN SN 0.65p
+RGB GB VSS 1meg
 .model track sw vt=0.35 vh=0 ron=1m roff=1e12
 .ends
 
