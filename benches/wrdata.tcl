@@ -4,6 +4,8 @@ namespace eval wrdata {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable period ""
     variable design_vdd ""
+    variable design_path ""
+    variable design {}
 }
 
 proc wrdata::fail {message} {
@@ -71,6 +73,8 @@ proc wrdata::design_point {} {
     variable number
     variable period
     variable design_vdd
+    variable design_path
+    variable design
     if {$period ne ""} {
         return
     }
@@ -104,6 +108,7 @@ proc wrdata::design_point {} {
             }
             set read($key) [expr {double($value)}]
         }
+        set values [$reader eval {array get ::design}]
     } message]
     interp delete $reader
     if {$failed} {
@@ -111,6 +116,24 @@ proc wrdata::design_point {} {
     }
     set period [expr {1.0 / $read(clock_hz)}]
     set design_vdd $read(vdd)
+    set design_path $path
+    set design $values
+}
+
+# A positive number of the design point
+proc wrdata::design_value {key} {
+    variable number
+    variable design_path
+    variable design
+    design_point
+    if {![dict exists $design $key]} {
+        fail "design point $design_path: design($key) is not set"
+    }
+    set value [dict get $design $key]
+    if {![regexp "^$number\$" $value] || $value <= 0} {
+        fail "design point $design_path: design($key) is '$value', not a positive number"
+    }
+    return [expr {double($value)}]
 }
 
 # SIGNOFF_VDD, or the design point's supply where it is not set
@@ -128,9 +151,10 @@ proc wrdata::supply {} {
     return [expr {double($vdd)}]
 }
 
-# Read a wrdata file written with wr_singlescale and wr_vecnames. Returns a
-# dict from each requested column name to its list of values.
-proc wrdata::read {path columns} {
+# Read a wrdata file written with wr_singlescale and wr_vecnames, whose first
+# column is the scale. Returns a dict from each requested column name to its
+# list of values.
+proc wrdata::read {path columns {scale time}} {
     variable number
     if {![file isfile $path]} {
         fail "$path: no such file"
@@ -143,8 +167,8 @@ proc wrdata::read {path columns} {
 
     set lines [split $text \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        fail "$path: the first line must name the columns, starting with time"
+    if {[lindex $names 0] ne $scale} {
+        fail "$path: the first line must name the columns, starting with $scale"
     }
     set indices {}
     foreach column $columns {
