@@ -1,6 +1,18 @@
-# Runs each tests/*.test in its own tclsh and totals the results
+# Runs each tests/*.test, or each tests/SET/*.test, in its own tclsh and totals the results
 
 set here [file dirname [file normalize [info script]]]
+
+# The tests in tests/signed read the report of the last sign-off run, so
+# make test runs them after it as their own set, with their own misses.
+if {[llength $argv] > 0 && [string index [lindex $argv 0] 0] ne "-"} {
+    set argv [lassign $argv set]
+    set here [file join $here $set]
+    if {![file isdirectory $here]} {
+        puts "no test set $here"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+}
 set passed 0
 set failed 0
 set skipped 0

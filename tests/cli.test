@@ -72,7 +72,7 @@ test cli-1.5 {no command is a usage error} -body {
 } -result {2 {} 1}
 
 test cli-1.6 {an unknown command is a usage error that names the known ones} -body {
-    usage_error [run_empis tabulate] "unknown command 'tabulate' (known: sweep, size, predict, help)"
+    usage_error [run_empis tabulate] "unknown command 'tabulate' (known: sweep, size, predict, figures, help)"
 } -result {2 {} 1}
 
 # Options

@@ -7,6 +7,7 @@ commands:
   sweep    tabulate Ron, gate capacitance and off-leakage of the kit's devices
   size     size the sampling network of a design point from the device tables
   predict  hold the predictions of a sizing against ngspice runs of the sized circuit
+  figures  hold the noise and current predictions against a sign-off's figures
   help     print this text
 
 empis COMMAND -help prints the options of a command.}
@@ -79,8 +80,11 @@ proc empis::cli::dispatch {arguments} {
         predict {
             empis::predict::command $arguments
         }
+        figures {
+            empis::figures::command $arguments
+        }
         default {
-            usage_error "unknown command '$command' (known: sweep, size, predict, help)"
+            usage_error "unknown command '$command' (known: sweep, size, predict, figures, help)"
         }
     }
 }
