@@ -68,8 +68,14 @@ the row says so, and the step is on the pending list (``signoff/pending``).
      - serious
      - Every net that a bench probes or holds is labelled on metal in the top cell: GP, GN, CBTP,
        CBBP, CBTN, CBBN, GB, PH1DB, TGC, RCHP and RCHN.
-     - the labels are in the layout now. The noise bench and the cs_half_noise fault are not built
-       yet (pending ``sampler:spec:noise``, ``faults:cs_half_noise``).
+     - noise bench (``xschem/tb/noise.sch``) at every corner, on the extracted netlist: its hold
+       sources sit only on CBTP, CBBP, CBTN, CBBN and GB, GB is held as well, and
+       ``benches/noise.tcl`` refuses a run whose held state had not settled, whose switches are not
+       on at the operating point, or whose spectrum falls within the decade from 1 kHz
+       (``tests/noise.test`` noise-2.*). The ``cs_half_noise`` fault rebuilds the layout with half
+       the Cs units and fails the noise row on the layout with its sources on the labelled nets,
+       with no singular matrix. At tt the bench is held against 2kT/(OSR·Cs) by ``empis figures``
+       (``tests/signed/figures.test`` figures-1.1).
    * - DR-6
      - A 0.42/0.35 µm pfet_01v8_lvt with 1.25 V across leaks 0.47 µA at fs and 85 °C, which drains
        Cb by about 0.3 V in one track phase.

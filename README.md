@@ -25,8 +25,10 @@ On a fresh machine these two commands do all the set-up and the work:
 `make` runs the flow for `designs/sampler_0v7` and ends with `signoff run signoff/sampler.toml`.
 `make DESIGN=FOLDER` runs it for another design point (a folder with its own `design.tcl`).
 `make test` builds the device tables (`make tables`), runs `tclsh tests/all.tcl` (its last line
-counts `N passed, N failed`) and then the same sign-off. CI runs `bash .ci/run`, which calls
-`make test` and prints the bench times and the open items of `signoff/pending`.
+counts `N passed, N failed`), then the same sign-off, and last the tests of `tests/signed`
+(`tclsh tests/all.tcl signed`, or `make signed`), which hold the sizing's noise and current
+predictions against the figures of the sign-off that has just run. CI runs `bash .ci/run`, which
+calls `make test` and prints the bench times and the open items of `signoff/pending`.
 
 The two commands expect the machine to have ngspice, xschem, Magic, netgen, KLayout, GNU make,
 tclsh, the `signoff` command and sky130A under `$PDK_ROOT`. They are not installed by the project.
@@ -66,18 +68,18 @@ creates.
 
 | Path | Contents |
 |---|---|
-| `bin/empis`, `lib/empis/` | the Empis command and its Tcl package (`empis sweep`, `empis size`, `empis predict`) |
+| `bin/empis`, `lib/empis/` | the Empis command and its Tcl package (`empis sweep`, `empis size`, `empis predict`, `empis figures`) |
 | `designs/sampler_0v7/` | the design point (`design.tcl`) and its committed sizes (`sizes.tcl`) |
 | `xschem/` | `bootstrap_switch` and `sampler` schematics and symbols, `xschemrc` |
-| `xschem/tb/` | the testbenches (`thd`, `boost`, `settle`) |
+| `xschem/tb/` | the testbenches (`thd`, `boost`, `settle`, `noise`) |
 | `benches/` | Tcl post-processors that the testbenches call |
 | `layout/sampler.tcl` | Magic generator of the sampler layout |
 | `signoff/` | `sampler.toml`, the locked `sampler.limits.toml` and `pending` |
 | `studies/device_tables/` | scripts of the device-table note: data, gnuplot files, direct ngspice runs (`make plots`) |
 | `studies/boost_network/` | the supply-current probe and the sizing-attempt runner of the boost-network note |
 | `studies/crossings/` | the configuration of the crossing-corner study, run outside CI |
-| `doc/` | first sizing, device tables (`doc/device_tables.md`, plots in `doc/figures/` from `make figures`), boost network, crossing corners, design review table |
-| `tests/` | `tcltest` suite (`all.tcl`), own inputs in `tests/cases/` |
+| `doc/` | first sizing, device tables (`doc/device_tables.md`, plots in `doc/figures/` from `make figures`), boost network, sizing, track-mode noise, crossing corners, design review table |
+| `tests/` | `tcltest` suite (`all.tcl`), own inputs in `tests/cases/`, planted patches in `tests/faults/`, and in `tests/signed/` the tests that read the last sign-off |
 
 Everything built goes into `build/`, which is never committed.
 
@@ -91,7 +93,10 @@ Everything built goes into `build/`, which is never committed.
 `empis sweep` runs one ngspice deck for each device, length, corner and temperature and writes a
 table of Ron, gate capacitance and leakage per um of width against VGS and body bias, at W = 10 um
 unless `-w` asks for a drawn width. The format, and what the tables show, are in
-`doc/device_tables.md`.
+`doc/device_tables.md`. Besides the standard set, a design point needs the main switch at its
+finger width and the clock drivers and boost devices at theirs, for the current estimate.
+`empis size DESIGN -sweeps` lists those tables as `empis sweep` options, and `make tables` sweeps
+them into `build/tables/point/` and copies them beside the standard set.
 
 ## Sizing
 
@@ -100,13 +105,20 @@ unless `-w` asks for a drawn width. The format, and what the tables show, are in
         -netlist build/netlist/sampler.spice -out build/predict
 
 `empis size` sizes Cs, Cb and the main switch of a design point from the device tables, checks the
-terminal voltages and writes `sizes.tcl`, `predictions.tcl` and `sizing.md`. The Makefile builds
+terminal voltages, estimates the boost supply current and writes `sizes.tcl`, `predictions.tcl`
+and `sizing.md`. The Makefile builds
 `build/sampler/sizes.tcl` with it, and the sign-off holds the committed
 `designs/sampler_0v7/sizes.tcl` equal to it. `empis predict` runs ngspice on the sized schematic
 at the corner of each prediction and holds Ron, the settling time constant and the boosted VGS to
 their bounds. The design point (`design.tcl`) is also the one source of supply, VCM, clock and
 phases for the testbenches and their post-processors, which read `build/sampler/design.tcl` (or
 the file that `EMPIS_DESIGN` names). The equations and their results are in `doc/sizing.md`.
+
+    tclsh bin/empis figures       # after signoff run
+
+`empis figures` holds the kT/C noise and boost-current predictions against the noise and
+boost_current rows of the last sign-off, and the noise at tt against 2kT/(OSR·Cs), each within
+20 %. The noise bench and its hand figure are described in `doc/noise.md`.
 
 Tests that fail today stay in the suite and are listed, with their figure and reason, in
 `tests/misses`. `tests/all.tcl` counts them as misses and fails when a listed test passes.

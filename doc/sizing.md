@@ -31,7 +31,9 @@ period and phase edges from the same file.
 | vgs_target_fraction | 0.85 | Cb (0.85·VDD at the end of track, top of the input range) |
 | settle_error, gate_rise_ns, tau_fraction | 1e-4, 7 ns, 0.83 | main switch width |
 | main_finger_w | 2 µm | the main switch is drawn in whole fingers of this width |
-| wire_*_ff | 17.6, 4.0, 18.6, 63.8, 59.8 fF | wiring allowance of Cb and the settling load |
+| wire_gate_fixed_ff, wire_gate_follow_ff, wire_top_fixed_ff, wire_top_follow_ff, wire_out_ff | 17.6, 4.0, 18.6, 63.8, 59.8 fF | wiring allowance of Cb and the settling load |
+| wire_clock_ff, wire_doubler_ff, wire_cdb_ff | 18.6, 75.5, 72.3 fF | wiring allowance of the driven clock nets, of GB with CDT, and of CDB, for the current estimate |
+| finger_w_max (in `::fixed`) | 5 µm | widest finger that the layout draws, also the finger width of the leakage tables |
 
 The plan asks for 17 µVrms. At the kit's low capacitor corner a 6.75 µm unit is 82.4 fF, 13.4 %
 under its nominal 95.2 fF (the plan took 11 %), so 17 µVrms needs 4.15 units. We tried five units
@@ -48,6 +50,14 @@ to track (supplies, VCM, the inputs and the clocks), and nets that sit at VSS in
 input in track (the Cb bottom plate, the switch body and the Cs top plate). The values in
 `design.tcl` are the mean of the two halves of the sign-off extraction of commit 692f946. Most of
 `wire_top_follow_ff` is one coupling of 63 fF between the two plates of Cb, which acts as more Cb.
+
+The allowance of the driven nets comes from the same script, run on the sign-off extraction of
+commit ec42c7f: `wire_clock_ff` is the mean total wiring of the seven clock nets that the block's
+drivers charge from VDD every period (P1B, P1B2, PH2B, TGC, PH1DB, RCHP and RCHN, 14.2 fF to
+24.5 fF each), `wire_doubler_ff` the wiring of GB and CDT together, and `wire_cdb_ff` the wiring of
+CDB, most of which is the coupling of the Cd plates to each other and the bottom plate to the
+substrate. Some couplings are in two keys (CDB to CDT is in both doubler keys), which makes the
+estimate of the doubler err high (below, about 0.2 µA).
 
 ## Equations
 
@@ -75,9 +85,24 @@ the target, Cb = Q/(VDD − VGS), in whole units.
 9.73 ns. For each corner, capacitor corner and five input levels, Ron is read from the 2 µm table
 at the start VGS of the charge balance with the body following the source (VSB = 0), and
 τ = (Ron_main + Ron_bottom)·(Cs + Cout). The bottom-plate switch is read at the doubled clock,
-2·Cd·VDD/(Cd + Cg). The width grows from one finger until the width needed, with the Cb that its own
-gate charge needs, fits. A width that only grows cannot cycle between two finger counts, which the
+2·Cd·VDD/(Cd + Cg + the doubler's wiring allowance). The width grows from one finger until the
+width needed, with the Cb that its own gate charge needs, fits. A width that only grows cannot cycle between two finger counts, which the
 first version of the loop did (4 µm with 10 Cb units wanted 2 µm, and 2 µm with 9 units wanted 4).
+
+**The boost current** is estimated at fs and 85 °C with the low capacitor corner, where the PMOS
+leak most (fs is the leakiest pfet_01v8_lvt of the tables at every length). It has two kinds of
+part. The first is the charge that each period draws from VDD, times the clock frequency: the Cb
+recharge, (Cb + its fixed wiring)·(VDD − VGS) averaged over the input range, the doubler, which
+draws Cd·(2·VDD − GB) twice (once when INV2 lifts the bottom plate of Cd and once when the doubler
+clamp refills it), and the gates and wiring of every net that a driver lifts to VDD once a
+period. The second is the off-current of every device that is off with VDD across it, for the
+part of the period in which it is off (track, hold, PH2 or the two gaps between the phases). It
+is read from tables at the device's own finger width and length, because a narrow PMOS leaks up
+to four times the 10 µm figure per µm (`doc/device_tables.md`). On the 10 µm tables the leakage
+of the default point came to 1.65 µA, against 2.18 µA on the finger tables. Junction capacitance
+is in no table and is left out, and so are stacks of two devices that are both off. The charge
+of the gates on the boosted node and on GB is paid for by Cb and Cd, so those gates are not
+counted again.
 
 **Terminal voltages** are bounded statically. Each net has a range (supplies and VCM at their
 value, the boosted gate and the Cb top plate up to VDD plus the largest start VGS over the corners,
@@ -95,7 +120,7 @@ in `build/sampler/sizing.md`:
 |---|---|---|---|---|
 | cs_units | 4 | 4 | 85 °C, cap low | 17.3 µVrms against the 17.5 µVrms target |
 | cb_units | 12 | 10 | fs 85 °C, cap low, 0.6 V | 0.602 V at the end of track against 0.595 V |
-| main_w | 10 µm, 5 fingers | 4 µm, 2 fingers | fs −40 °C, cap low, 0.6 V | τ 5.1 ns against 9.73 ns |
+| main_w | 10 µm, 5 fingers | 4 µm, 2 fingers | fs −40 °C, cap low, 0.6 V | τ 5.56 ns against 9.73 ns |
 
 The hand sizes drew the main switch at twice its settling width for a pedestal mechanism that the
 first prototype runs showed (`doc/first_sizing.md`). On the repaired boost network that mechanism
@@ -143,35 +168,89 @@ body about 0.2 V above the input, and it takes 10 ns to 15 ns to come back, duri
 lower than the settled Ron that the equation uses. A fit that began before that read 4.04 ns, with
 halves of 3.37 ns and 4.57 ns, against 4.70 ns for the settled decay. The τ run uses reltol 1e-6,
 so that 0.02 % of the step is well above the solver's error. The bounds are 20 % for Ron and τ and
-10 mV for VGS, with the sign of the VGS slope. From a run of `empis predict` on the build of the
-commit that added this table:
+10 mV for VGS, with the sign of the VGS slope. The allowance includes the doubler's wiring on GB,
+because the width equation reads the bottom-plate switch at the doubled clock that this wiring
+lowers. From a run of `empis predict` on the build of commit ed24f25,
+beside the figures of the run before that allowance was added to the doubled clock (commit
+ec42c7f, with Ron of the bottom-plate switch 0.97 kΩ instead of 2.17 kΩ in the τ prediction):
 
-| Figure | Corner | Input | Predicted | ngspice | Error |
-|---|---|---|---|---|---|
-| Ron | fs −40 °C, cap low | 0.1 V | 6.87 kΩ | 6.28 kΩ | +9.4 % |
-| Ron | fs −40 °C, cap low | 0.225 V | 7.68 kΩ | 7.17 kΩ | +7.1 % |
-| Ron | fs −40 °C, cap low | 0.35 V | 8.90 kΩ | 8.23 kΩ | +8.1 % |
-| Ron | fs −40 °C, cap low | 0.475 V | 10.38 kΩ | 9.51 kΩ | +9.0 % |
-| Ron | fs −40 °C, cap low | 0.6 V | 12.11 kΩ | 11.08 kΩ | +9.3 % |
-| τ | fs −40 °C, cap low | VCM to 0.6 V | 5.10 ns | 4.70 ns | +8.3 % |
-| VGS | fs 85 °C, cap low | 0.1 V | 641.1 mV | 655.7 mV | −14.6 mV, miss |
-| VGS | fs 85 °C, cap low | 0.6 V | 601.7 mV | 611.6 mV | −9.95 mV, at the bound |
-| VGS slope | fs 85 °C, cap low | 0.1 V to 0.6 V | −39.4 mV | −44.1 mV | same sign |
+| Figure | Corner | Input | Predicted | ngspice | Error | Before |
+|---|---|---|---|---|---|---|
+| Ron | fs −40 °C, cap low | 0.1 V | 6.87 kΩ | 5.82 kΩ | +18.0 % | +9.4 % |
+| Ron | fs −40 °C, cap low | 0.225 V | 7.68 kΩ | 6.61 kΩ | +16.1 % | +7.1 % |
+| Ron | fs −40 °C, cap low | 0.35 V | 8.90 kΩ | 7.56 kΩ | +17.7 % | +8.1 % |
+| Ron | fs −40 °C, cap low | 0.475 V | 10.38 kΩ | 8.70 kΩ | +19.3 % | +9.0 % |
+| Ron | fs −40 °C, cap low | 0.6 V | 12.11 kΩ | 10.09 kΩ | +20.1 %, miss | +9.3 % |
+| τ | fs −40 °C, cap low | VCM to 0.6 V | 5.56 ns | 5.05 ns | +10.0 % | +8.3 % |
+| VGS | fs 85 °C, cap low | 0.1 V | 641.1 mV | 660.9 mV | −19.8 mV, miss | −14.6 mV, miss |
+| VGS | fs 85 °C, cap low | 0.6 V | 601.7 mV | 617.5 mV | −15.8 mV, miss | −9.95 mV |
+| VGS slope | fs 85 °C, cap low | 0.1 V to 0.6 V | −39.4 mV | −43.4 mV | same sign | same sign |
 
-Ron is 7 % to 9 % high, which is about 4 mV of VGS at fs and −40 °C, where Ron rises by about 2 %
-for each millivolt less. The VGS prediction is low at fs and 85 °C, and the known cause is the
-clamp: it still conducts from VDD while the gate rises at the start of track. An ngspice run of the
-VGS deck at 0.6 V with a 0 V source in the clamp's VDD lead measured 10.3 fC into the node in the
-first 5 ns of track at 85 °C (5.0 fC at −40 °C), about 10 mV of VGS, and then 14.9 fC out over the
-rest of track, the droop that the sizing models. The charge balance has no timing, so this race
-is left out, which makes the sized Cb larger than it needs to be rather than smaller. The 0.1 V
-case is a listed miss in `tests/misses`, and the 0.6 V case passes by 0.05 mV. Below 0.25 V across
-the clamp, the leakage is taken from the first two columns with their log slope (DIBL), which
-brought the 0.1 V case from −16.6 mV to −14.6 mV.
+With the wiring on GB in the run, GB sits about 50 mV lower, and the boosted VGS of the main
+switch reads 5 mV to 6 mV higher. We checked this on the VGS deck at 0.6 V: 617.6 mV with the
+allowance and 611.7 mV without it, and 619.5 mV with the helper NMOS (gate on GB) narrowed from
+2 µm to 0.42 µm, so the helper accounts for little of it. The cause is not traced, and the charge
+balance has no term that moves with GB. Ron falls with it. Both predictions now err on the safe
+side by more than their bounds (three listed misses in `tests/misses`): the sized switch is wider
+and Cb larger than the run needs.
+
+The known cause of the older VGS error is the clamp: it still conducts from VDD while the gate
+rises at the start of track. An ngspice run of the VGS deck at 0.6 V with a 0 V source in the
+clamp's VDD lead measured 10.3 fC into the node in the first 5 ns of track at 85 °C (5.0 fC at
+−40 °C), about 10 mV of VGS, and then 14.9 fC out over the rest of track, the droop that the
+sizing models. The charge balance has no timing, so this race is left out, which makes the sized
+Cb larger than it needs to be rather than smaller. Below 0.25 V across the clamp, the leakage is
+taken from the first two columns with their log slope (DIBL), which brought the 0.1 V case from
+−16.6 mV to −14.6 mV before the wiring on GB was added.
 
 Each prediction also has a planted patch in `tests/faults/` that doubles it, and
-`tests/predictions.test` shows that each doubled prediction fails its comparison with the sizes
-unchanged.
+`tests/predictions.test` shows that each patched run prints exactly twice the prediction of the
+built design against the same ngspice figure and fails its comparison, with the sizes unchanged.
+
+## Predictions against the sign-off
+
+The kT/C noise and the boost current are held against the sign-off's own benches on the extracted
+layout, not against runs of `empis predict`. `empis figures` reads the noise and boost_current rows
+of the last `signoff run` (`spec/values.csv`) and compares each prediction at every signed-off
+corner that matches its corner: the noise at 85 °C with low capacitors (ff_hot and fs_hot, since
+kT/C does not depend on the process) and the current at fs, 85 °C, low (fs_hot). It also holds the
+noise at tt against 2kT/(OSR·Cs) with the drawn Cs. `make test` runs it after the sign-off in
+`tests/signed/figures.test`, which also plants `predict_noise_double.patch` and
+`predict_current_double.patch` and requires each to fail. From the sign-off run of the working
+tree that became commits ed24f25 to bdad1d7, on the extracted layout of the committed sizes:
+
+| What | Corner | Prediction | Sign-off | Error |
+|---|---|---|---|---|
+| kT/C noise | ff_hot | 17.32 µVrms | 15.21 µVrms | +13.9 % |
+| kT/C noise | fs_hot | 17.32 µVrms | 15.09 µVrms | +14.7 % |
+| boost current | fs_hot | 4.507 µA | 4.632 µA | −2.7 % |
+| 2kT/(OSR·Cs), drawn Cs 380.9 fF | tt | 14.75 µVrms | 12.95 µVrms | +13.9 % |
+
+The noise reads 14 % under kT/C with the drawn Cs because the layout adds fringe and couplings
+around Cs (`doc/noise.md`). The parts of the current estimate are printed in
+`build/sampler/sizing.md`, largest first. For the default point they are:
+
+| Part | Current (µA) | What it is |
+|---|---|---|
+| leakage of INV1_P | 0.940 | the PH1 inverter's PMOS, off through track, 2.04 µA while off |
+| doubler | 0.938 | Cd 494.6 fF gives 117 fC a period to GB at 1.163 V, drawn twice |
+| Cb recharge | 0.474 | 59 fC a period in each half |
+| wiring of the clock nets | 0.365 | seven nets of 18.6 fF |
+| leakage of NANDP1, INV2_P, INV7_P, INV3_P, CONN, NORP1, DUP | 1.238 | each off for its part of the period |
+| wiring of CDB | 0.202 | 72.3 fF |
+| gates of the clock nets | 0.347 | seven nets |
+| leakage of the NMOS and the keeper | 0.002 | |
+| total | 4.507 | 2.327 µA of charge and 2.180 µA of leakage |
+
+The supply-current probe of the boost-network note (`studies/boost_network/probe.tcl` at fs
+85 °C, cap low, on the same extraction) splits the 4.63 µA of the pin by device. It agrees with
+the estimate to within 10 % for INV1_P (1.15 µA against 1.04 µA of leakage and P1B charge) and
+for the Cb clamps (0.67 µA against 0.62 µA of recharge and connect leakage). It reads more than
+the estimate for NANDP1 (0.46 µA against 0.37 µA of leakage and TGC charge), where the drain
+junctions that no table holds would add to the estimate (not measured), and less for the doubler
+(INV2_P and the doubler clamp together 1.23 µA against 1.40 µA for the doubler, the wiring and
+gates of CDB and INV2_P's leakage), where the couplings between CDB and CDT sit in two
+allowances.
 
 The schematic used to draw the main switch as W = 10 µm with nf = 5, while the layout draws five
 2 µm transistors. The kit's threshold shift depends on the instance width, so the two are not the

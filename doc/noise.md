@@ -1,0 +1,91 @@
+# Track-mode noise
+
+The noise row of the specification holds the in-band sampled noise of the differential sample to
+20 µVrms. We take it as the plan defines it: the noise of the differential voltage across the two
+Cs in track, integrated over frequency and divided by the OSR of the design point. A sampled
+thermal noise folds evenly into the Nyquist band, so dividing the total power by the OSR gives
+the part that lands in the signal band.
+
+## The testbench
+
+`xschem/tb/noise.sch` drives both inputs at VCM and runs the clocks for four periods and a half,
+so that the transient stops in the middle of a track phase. At that point it reads the voltage
+across each Cb (CBTP to CBBP, CBTN to CBBN) and on the doubled clock GB, and also reads the same
+three voltages one period earlier. The DC operating point has no way to know that the gates are
+boosted, because the boosted node and the doubler node are floating capacitor nodes. The bench
+therefore holds the three voltages with testbench sources for the operating point and the
+`.noise` run. Each source sits behind a resistor that is 1e15 Ω during the transient, so it does
+nothing there, and that is altered to 1 Ω before `op`. The resistors are marked `noisy=0`. PH1 is
+given a DC value of VDD, so the operating point is in track, and PH2 and the transfer switches
+are off.
+
+The sources connect only to nets that are labelled in the top cell of the layout (CBTP, CBBP,
+CBTN, CBBN and GB), so they land on the same nets in the extracted netlist and under a layout
+fault. This is case DR-5 of the design review.
+
+`.noise` runs on the differential output (V(SP) − V(BP)) − (V(SN) − V(BN)), formed by two ideal
+VCVS in the testbench, from 1 kHz to 100 GHz at 20 points a decade. `benches/noise.tcl` integrates
+the spectrum, taking each segment as a power law between its two points, and reports
+
+| Figure | Meaning |
+|---|---|
+| `inband_uvrms` | square root of the total noise power divided by the OSR, the row's figure |
+| `total_uvrms` | square root of the total noise power from 1 kHz to 100 GHz |
+
+It refuses a run in which the bench did not see track mode: a Cb or GB voltage that moved by more
+than 1 mV over the period before it was held, a main switch or bottom-plate switch with less than
+0.4 V of VGS at the operating point, a spectrum that moves by more than 1 % from 1 kHz to 10 kHz
+(the track pole must sit far above the band), and a spectrum that is not 40 dB below its plateau
+at 100 GHz. `tests/noise.test` holds the integral to the closed form of a one-pole spectrum and
+of power-law spectra, and tests each of these checks just inside and just past its limit.
+
+One run takes about 1.2 s of ngspice on the schematic and about 3 s on the extracted netlist.
+
+## Results
+
+Sign-off of the sized block on its extracted layout (`make` on the working tree that became
+commits ed24f25 to bdad1d7, with the sizes of `designs/sampler_0v7/sizes.tcl`):
+
+| Corner | inband_uvrms (µVrms) | Held Cb (V), positive half | Held GB (V) |
+|---|---|---|---|
+| tt | 12.95 | 0.652 | 1.241 |
+| fs_cold | 11.75 | 0.647 | 1.219 |
+| ss_cold | 11.82 | 0.645 | 1.230 |
+| ff_hot | 15.21 | 0.643 | 1.201 |
+| fs_hot | 15.09 | 0.640 | 1.187 |
+| sf_cold | 10.66 | 0.650 | 1.229 |
+
+The worst corner is ff_hot at 15.2 µVrms, 24 % under the row. The two hot corners with low
+capacitors are the worst, as kT/C says. On the schematic netlist the same corners read 11.2 to
+16.2 µVrms (`signoff sim signoff/sampler.toml noise --schematic`), about 7 % higher than on the
+layout, because the layout adds the fringe and wiring capacitance around Cs.
+
+## Hand figure and prediction
+
+At tt the sign-off figure is held against 2kT/(OSR·Cs) with the drawn Cs, four units of 95.2 fF
+(the unit of the capacitor table at the nominal corner), 380.9 fF. That gives 14.75 µVrms
+against the 12.95 µVrms of the bench, so the bench reads 12 % low. The extracted netlist has
+20.3 fF of fringe between SP and BP beside the four MIM devices, and couplings between the two
+halves (12.1 fF from SP to SN and 13.5 fF from BP to BN), which all act as more sampling
+capacitance. With the fringe alone, Cs is 401.2 fF and the hand figure 14.37 µVrms.
+
+`empis size` predicts the noise at 85 °C and the low capacitor corner from the same expression
+with the drawn Cs at that corner, 17.32 µVrms. `empis figures` holds it against the sign-off
+figure at every signed-off corner at 85 °C with low capacitors, ff_hot and fs_hot, and the hand
+figure against tt, each within 20 %:
+
+| What | Corner | Prediction | Sign-off | Error |
+|---|---|---|---|---|
+| kT/C noise | ff_hot | 17.32 µVrms | 15.21 µVrms | +13.9 % |
+| kT/C noise | fs_hot | 17.32 µVrms | 15.09 µVrms | +14.7 % |
+| 2kT/(OSR·Cs), drawn Cs | tt | 14.75 µVrms | 12.95 µVrms | +13.9 % |
+
+Both read high by the same 14 %, which is the extracted fringe and coupling, so the prediction
+errs on the safe side. A factor of two in the prediction, planted by
+`tests/faults/predict_noise_double.patch`, fails the comparison (`tests/signed/figures.test`).
+
+## Halved Cs
+
+The fault `cs_half_noise` plants a Cs equation that hands on two units instead of four, and
+rebuilds the sizes, the netlists, the benches and the layout from it. The noise row must then
+fail at some corner.
