@@ -311,7 +311,7 @@ proc sizing_with {name key line} {
 
 proc figures {args} {
     set options [dict create -sizing [file join $::cases sizing] -signoff [file join $::cases signoff] \
-        -limits [file join $::cases limits.toml] -design [file join $::cases design.tcl] \
+        -limits [file join $::cases limits.toml] -design [file join $::root designs sampler_0v7 design.tcl] \
         -tables [file join $::cases tables] -out [file join $::scratch figures.md]]
     run_empis figures {*}[dict merge $options $args]
 }
