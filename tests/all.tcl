@@ -5,8 +5,8 @@ set here [file dirname [file normalize [info script]]]
 # The tests in tests/signed read the report of the last sign-off run, so
 # make test runs them after it as their own set, with their own misses.
 if {[llength $argv] > 0 && [string index [lindex $argv 0] 0] ne "-"} {
-    set argv [lassign $argv set]
-    set here [file join $here $set]
+    set argv [lassign $argv folder]
+    set here [file join $here $folder]
     if {![file isdirectory $here]} {
         puts "no test set $here"
         puts "0 passed, 1 failed"
