@@ -410,3 +410,65 @@ case names the review's own runs.
      - minor
      - Listed miss; the clamp's conduction at the start of track is left out of the balance.
      - ``tests/predictions.test`` predictions-1.7 (``tests/misses``)
+
+Cases from the review of the noise bench and the current estimate
+-----------------------------------------------------------------
+
+This change added the noise bench, the boost-current estimate of ``empis size`` with its tables at
+each device's finger width and the wiring allowance of the driven nets, the doubler's wiring in
+the doubled clock of the width equation and of ``empis predict``, and ``empis figures``. It was
+reviewed after it was built, by a helper given the request, the plan and a description of the
+change, with its own ngspice runs of the schematic and of copies of the sign-off's extracted
+decks. The review found the hold topology of the noise bench sound (1e6 H in series with the
+holds, which leaves Cb and GB floating above 1 kHz, gave the same figure to the printed digits),
+the noise above 100 GHz negligible (0.11 % to 10 THz), the held state insensitive (a Cb held 100 mV
+low moved the figure by 2.2 %), and the clock-net allowance equal to the extraction's mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The noise bench reads 14 % to 19 % under the noise of the charge that the integrator
+       receives. With Cs cut to three units in copies of the ff_hot and fs_hot decks, kT/C with the
+       drawn Cs is 19.98 µVrms and the bench passes with 17.21 and 17.08 µVrms, while the noise of
+       the charge put on BP by the bottom-plate switches, referred to the input, is 19.62 and
+       19.49 µVrms. On the committed sizes that figure is 14.17, 16.86 and 16.72 µVrms at tt,
+       ff_hot and fs_hot against the bench's 12.95, 15.21 and 15.09. The causes are the kit's
+       channel noise at VDS = 0 (0.79 to 0.90 of 4kT·gds) and the BP parasitics, which the voltage
+       across Cs leaves out.
+     - serious
+     - Not fixed. The bench measures the row as the plan defines it, and the row holds on the
+       charge figure too (16.86 µVrms at ff_hot). The statement that the bench's 12 % under kT/C
+       was a safe-side margin was withdrawn from the documents (``doc/noise.md``). A bench figure
+       taken from the transferred charge is an open point of this change.
+     - none yet: the charge figure comes from the review's runs only
+   * - R2-2
+     - The current check passed a factor of two in one part of the estimate: the doubler drawn
+       once (4.039 µA against 4.632 µA, −12.8 %) and the leakage of INV1_P counted twice
+       (5.448 µA, above the 5 µA row, +17.6 %) both passed the 20 % bound.
+     - minor
+     - The current is held to 10 % (the estimate agrees within 2.7 %). A planted patch that doubles
+       INV1_P's leakage alone must fail. The doubler drawn once (−12.8 % in the review's run) is
+       past the new bound as well, but is not planted.
+     - ``tests/signed/figures.test`` figures-2.predict_leak_part_double, ``tests/figures.test``
+       figures-4.6
+   * - R2-3
+     - The doubler's wiring allowance lumps all the wiring of GB and CDT to VSS, where 30.8 fF of
+       it (CDT to CDB) sits beside Cd and 8.3 fF (GB to CDB) rises with CDB, and the formula leaves
+       out the doubler clamp's gate and the junctions on GB and CDT. At fs −40 °C, cap low, it
+       gives GB 1.174 V where the extracted layout holds 1.219 V, so the width equation's
+       bottom-plate Ron is 34 % high (39 % at ss −40 °C), and the τ deck of ``empis predict`` runs
+       at 1.124 V, 95 mV under the layout.
+     - minor
+     - Not fixed in this change. The sizes do not move (τ 5.56 ns, 47 % of the bound), and the
+       error is on the safe side for settling. The three prediction misses of ``tests/misses``
+       (predictions-1.5, 1.7 and 1.8) were measured at this GB. The doubler model is an open point
+       of this change.
+     - ``tests/misses``, the noise bench's held GB on the layout (``doc/noise.md``)
+

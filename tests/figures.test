@@ -219,12 +219,21 @@ test figures-4.4 {a negative sign-off figure fails} -body {
     empis::figures::compare 4.5 -4.5 0.20
 } -returnCodes error -result {the sign-off figure -4.5 is not positive}
 
-test figures-4.5 {the bound holds in comparisons, on the noise and on the current} -body {
+test figures-4.5 {comparisons hold the noise to 20 % and the current to 10 %} -body {
     set values [rows noise,tt,14.75,uVrms,layout noise,ff_hot,10,uVrms,layout noise,fs_hot,10,uVrms,layout \
         boost_current,fs_hot,10,uA,layout]
-    list [results [empis::figures::comparisons [predictions noise_uvrms 11.99 current_ua 8.01] $corners $values 100 $drawn]] \
-        [results [empis::figures::comparisons [predictions noise_uvrms 7.99 current_ua 12.01] $corners $values 100 $drawn]]
+    list [results [empis::figures::comparisons [predictions noise_uvrms 11.99 current_ua 9.01] $corners $values 100 $drawn]] \
+        [results [empis::figures::comparisons [predictions noise_uvrms 7.99 current_ua 11.01] $corners $values 100 $drawn]]
 } -result {{{{kT/C noise} ff_hot pass} {{kT/C noise} fs_hot pass} {{boost current} fs_hot pass} {{2kT/(OSR Cs), drawn Cs 380.9 fF} tt pass}} {{{kT/C noise} ff_hot MISS} {{kT/C noise} fs_hot MISS} {{boost current} fs_hot MISS} {{2kT/(OSR Cs), drawn Cs 380.9 fF} tt pass}}}
+
+test figures-4.6 {the current passes 9.9 % over and under and misses 10.1 % over and under, with its bound in the row} -body {
+    set values [rows noise,tt,14.75,uVrms,layout noise,ff_hot,10,uVrms,layout noise,fs_hot,10,uVrms,layout \
+        boost_current,fs_hot,10,uA,layout]
+    lmap current {10.99 9.01 11.01 8.99} {
+        set row [lindex [empis::figures::comparisons [predictions noise_uvrms 10 current_ua $current] $corners $values 100 $drawn] 2]
+        list [lindex $row 0] [lindex $row 5] [lindex $row end]
+    }
+} -result {{{boost current} 0.10 pass} {{boost current} 0.10 pass} {{boost current} 0.10 MISS} {{boost current} 0.10 MISS}}
 
 # comparisons against hand numbers
 
@@ -321,7 +330,7 @@ proc table_rows {text} {
     set rows {}
     foreach line [split $text \n] {
         set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
-        if {[llength $cells] == 6 && [lindex $cells end] in {pass MISS}} {
+        if {[llength $cells] == 7 && [lindex $cells end] in {pass MISS}} {
             lappend rows [list [lindex $cells 0] [lindex [lindex $cells 1] 0] [lindex $cells end]]
         }
     }
@@ -336,7 +345,7 @@ test figures-7.1 {consistent inputs pass, and the table goes to stdout and to -o
 test figures-7.2 {the table shows the figures and the signed error} -body {
     lassign [figures] status out err
     lsearch -all -inline -glob [split $out \n] {| boost current*}
-} -result {{| boost current | fs_hot (fs, 85 C, cap low) | 4.507 uA | 4.632 uA | -2.7 % | pass |}}
+} -result {{| boost current | fs_hot (fs, 85 C, cap low) | 4.507 uA | 4.632 uA | -2.7 % | 10 % | pass |}}
 
 test figures-7.3 {a doubled current prediction exits 1 naming the boost current} -body {
     lassign [figures -sizing [sizing_with doubled current_ua "    current_ua 9.01484"]] status out err

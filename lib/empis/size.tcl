@@ -1117,7 +1117,7 @@ proc empis::size::report_text {design_path table_folder result} {
 
     set current [dict get $result current]
     lappend out "## Boost current" ""
-    lappend out [format "The average current that the block draws from VDD is estimated at %s, %s C and the low capacitor corner, where the PMOS leak most. Each period draws the charge that Cb and Cd hand out and that the drivers put on their gates and on the wiring allowance of their nets, at %s MHz, and every device that is off with VDD across it leaks for its part of the period, at its finger width (at most %s um, as the layout draws it). Junction capacitance is in no table and is left out, and so are stacks of two devices that are both off." \
+    lappend out [format "The average current that the block draws from VDD is estimated at %s, %s C and the low capacitor corner, where the PMOS leak most (the high capacitor corner draws about 1 %% more, through the larger Cb and Cd). Each period draws the charge that Cb and Cd hand out and that the drivers put on their gates and on the wiring allowance of their nets, at %s MHz, and every device that is off with VDD across it leaks for its part of the period, at its finger width (at most %s um, as the layout draws it). Junction capacitance is in no table and is left out, and so are stacks of two devices that are both off." \
         [lindex [dict get $current corner] 0] [number [lindex [dict get $current corner] 1]] \
         [number [expr {[dict get $design clock_hz] / 1e6}]] [number [dict get $sizes finger_w_max]]]
     lappend out ""

@@ -1,5 +1,6 @@
 # The noise and current predictions of the built design against the last sign-off run, and
-# the planted factor-of-two patches that each comparison must catch
+# the planted factor-of-two patches that each comparison must catch (for the current, also
+# a factor of two in its largest part alone)
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -84,7 +85,7 @@ proc patched_sizing {name} {
     return [list $channel $out]
 }
 
-set patches {predict_noise_double predict_current_double}
+set patches {predict_noise_double predict_current_double predict_leak_part_double}
 foreach name $patches {
     set started($name) [patched_sizing $name]
 }
@@ -98,6 +99,7 @@ foreach name $patches {
 foreach {name what} {
     predict_noise_double {kT/C noise}
     predict_current_double {boost current}
+    predict_leak_part_double {boost current}
 } {
     test figures-2.$name "$name.patch gives the same sizes and fails its comparison" -body {
         if {$failed($name)} {

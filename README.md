@@ -117,8 +117,8 @@ the file that `EMPIS_DESIGN` names). The equations and their results are in `doc
     tclsh bin/empis figures       # after signoff run
 
 `empis figures` holds the kT/C noise and boost-current predictions against the noise and
-boost_current rows of the last sign-off, and the noise at tt against 2kT/(OSR·Cs), each within
-20 %. The noise bench and its hand figure are described in `doc/noise.md`.
+boost_current rows of the last sign-off, and the noise at tt against 2kT/(OSR·Cs), the noise
+within 20 % and the current within 10 %. The noise bench and its hand figure are described in `doc/noise.md`.
 
 Tests that fail today stay in the suite and are listed, with their figure and reason, in
 `tests/misses`. `tests/all.tcl` counts them as misses and fails when a listed test passes.

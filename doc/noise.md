@@ -58,21 +58,16 @@ commits ed24f25 to bdad1d7, with the sizes of `designs/sampler_0v7/sizes.tcl`):
 The worst corner is ff_hot at 15.2 µVrms, 24 % under the row. The two hot corners with low
 capacitors are the worst, as kT/C says. On the schematic netlist the same corners read 11.2 to
 16.2 µVrms (`signoff sim signoff/sampler.toml noise --schematic`), about 7 % higher than on the
-layout, because the layout adds the fringe and wiring capacitance around Cs.
+layout.
 
 ## Hand figure and prediction
 
 At tt the sign-off figure is held against 2kT/(OSR·Cs) with the drawn Cs, four units of 95.2 fF
 (the unit of the capacitor table at the nominal corner), 380.9 fF. That gives 14.75 µVrms
-against the 12.95 µVrms of the bench, so the bench reads 12 % low. The extracted netlist has
-20.3 fF of fringe between SP and BP beside the four MIM devices, and couplings between the two
-halves (12.1 fF from SP to SN and 13.5 fF from BP to BN), which all act as more sampling
-capacitance. With the fringe alone, Cs is 401.2 fF and the hand figure 14.37 µVrms.
-
-`empis size` predicts the noise at 85 °C and the low capacitor corner from the same expression
-with the drawn Cs at that corner, 17.32 µVrms. `empis figures` holds it against the sign-off
-figure at every signed-off corner at 85 °C with low capacitors, ff_hot and fs_hot, and the hand
-figure against tt, each within 20 %:
+against the 12.95 µVrms of the bench, so the bench reads 12 % low. `empis size` predicts the noise
+at 85 °C and the low capacitor corner from the same expression with the drawn Cs at that corner,
+17.32 µVrms. `empis figures` holds it against the sign-off figure at every signed-off corner at
+85 °C with low capacitors, ff_hot and fs_hot, and the hand figure against tt, each within 20 %:
 
 | What | Corner | Prediction | Sign-off | Error |
 |---|---|---|---|---|
@@ -80,12 +75,33 @@ figure against tt, each within 20 %:
 | kT/C noise | fs_hot | 17.32 µVrms | 15.09 µVrms | +14.7 % |
 | 2kT/(OSR·Cs), drawn Cs | tt | 14.75 µVrms | 12.95 µVrms | +13.9 % |
 
-Both read high by the same 14 %, which is the extracted fringe and coupling, so the prediction
-errs on the safe side. A factor of two in the prediction, planted by
-`tests/faults/predict_noise_double.patch`, fails the comparison (`tests/signed/figures.test`).
+A factor of two in the prediction, planted by `tests/faults/predict_noise_double.patch`, fails
+the comparison (`tests/signed/figures.test`).
+
+The 12 % is not a margin. The review of this change (case R2-1 of the design review table) found
+two causes, each with its own ngspice runs:
+
+- The kit's nfet_01v8_lvt model gives less channel noise at VDS = 0 than 4kT·gds, 0.79 to 0.90
+  of it in power on one 3/0.35 µm device at the biases of the main and bottom-plate switches.
+  kT/C through such a switch reads 0.93 to 0.94 of kT/C through a resistor. This is what the kit
+  predicts, and the bench reports it as it is.
+- The voltage across Cs, which the plan's definition of the row integrates, leaves out the
+  charge on the parasitics of BP (about 55 fF to VSS, to BN and to other nets on the layout),
+  which the integrator receives with the sample. The review measured the noise of the charge
+  that the bottom-plate switches put on the BP nodes, referred to the input by the charge gain of
+  the sampler (399.9 fF at tt): 14.17, 16.86 and 16.72 µVrms at tt, ff_hot and fs_hot, 9 % to
+  11 % above the bench.
+
+So the figure that the integrator sees is about 10 % above the row's figure, and the prediction
+(17.32 µVrms) is about 3 % above that at ff_hot, not 14 %. The row is met by the sampled-charge
+figure too, with 16 % to spare at ff_hot. The bench still measures the row as the plan defines
+it. A bench figure taken from the transferred charge is not built here, and is an open point of
+this change.
 
 ## Halved Cs
 
 The fault `cs_half_noise` plants a Cs equation that hands on two units instead of four, and
 rebuilds the sizes, the netlists, the benches and the layout from it. The noise row must then
-fail at some corner.
+fail at some corner. In the sign-off run above it read 14.97 µVrms to 21.34 µVrms, past the row
+at ff_hot (21.34 µVrms) and fs_hot (21.14 µVrms), so the fault was caught. Its run had its hold sources on the
+labelled nets of the rebuilt layout and stopped on no error.

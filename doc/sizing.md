@@ -89,8 +89,10 @@ at the start VGS of the charge balance with the body following the source (VSB =
 width needed, with the Cb that its own gate charge needs, fits. A width that only grows cannot cycle between two finger counts, which the
 first version of the loop did (4 µm with 10 Cb units wanted 2 µm, and 2 µm with 9 units wanted 4).
 
-**The boost current** is estimated at fs and 85 °C with the low capacitor corner, where the PMOS
-leak most (fs is the leakiest pfet_01v8_lvt of the tables at every length). It has two kinds of
+**The boost current** is estimated at fs and 85 °C with the low capacitor corner, the sign-off's
+fs_hot. fs is the leakiest pfet_01v8_lvt of the tables at every length, and leakage is half of
+the estimate. The review of this change moved the estimate to the high capacitor corner and read
+4.553 µA, 1 % more, because Cb and Cd are larger there. It has two kinds of
 part. The first is the charge that each period draws from VDD, times the clock frequency: the Cb
 recharge, (Cb + its fixed wiring)·(VDD − VGS) averaged over the input range, the doubler, which
 draws Cd·(2·VDD − GB) twice (once when INV2 lifts the bottom plate of Cd and once when the doubler
@@ -215,8 +217,9 @@ of the last `signoff run` (`spec/values.csv`) and compares each prediction at ev
 corner that matches its corner: the noise at 85 °C with low capacitors (ff_hot and fs_hot, since
 kT/C does not depend on the process) and the current at fs, 85 °C, low (fs_hot). It also holds the
 noise at tt against 2kT/(OSR·Cs) with the drawn Cs. `make test` runs it after the sign-off in
-`tests/signed/figures.test`, which also plants `predict_noise_double.patch` and
-`predict_current_double.patch` and requires each to fail. From the sign-off run of the working
+`tests/signed/figures.test`, which also plants `predict_noise_double.patch`,
+`predict_current_double.patch` and `predict_leak_part_double.patch` and requires each to fail.
+The bounds are 20 % for the noise and 10 % for the current. From the sign-off run of the working
 tree that became commits ed24f25 to bdad1d7, on the extracted layout of the committed sizes:
 
 | What | Corner | Prediction | Sign-off | Error |
@@ -226,8 +229,12 @@ tree that became commits ed24f25 to bdad1d7, on the extracted layout of the comm
 | boost current | fs_hot | 4.507 µA | 4.632 µA | −2.7 % |
 | 2kT/(OSR·Cs), drawn Cs 380.9 fF | tt | 14.75 µVrms | 12.95 µVrms | +13.9 % |
 
-The noise reads 14 % under kT/C with the drawn Cs because the layout adds fringe and couplings
-around Cs (`doc/noise.md`). The parts of the current estimate are printed in
+The noise bench reads 14 % under kT/C with the drawn Cs. Review case R2-1 traced this to the
+kit's channel noise at VDS = 0 and to the BP parasitics that the voltage across Cs leaves out, so
+the charge that the integrator receives is about 10 % noisier than the bench figure
+(`doc/noise.md`). The current is held to 10 %, not 20 %, because a factor of two in its largest
+part alone moves the total by about 18 % (review case R2-2); `predict_leak_part_double.patch`
+plants that and must fail. The parts of the current estimate are printed in
 `build/sampler/sizing.md`, largest first. For the default point they are:
 
 | Part | Current (µA) | What it is |
