@@ -126,9 +126,21 @@ Tests that fail today stay in the suite and are listed, with their figure and re
 ## CI
 
 `.ci/run` installs tcl8.6 and gnuplot-nox where they are missing, makes `$HOME/.xschem`, runs
-`make test`, and prints the sweep times of the device tables (the standard set and the main switch's
-finger width), the run time of every bench from the
-sign-off logs and the open items of `signoff/pending`.
+`make test`, and prints the sweep times of the device tables (the standard set and the design
+point's own tables), the run time of every bench from the sign-off logs and the open items of
+`signoff/pending`.
+
+A clean clone of commit c5a379a (the noise bench, the current estimate and `empis figures`), run
+with an empty HOME under `taskset -c 0,1`, took 2690 s (45 minutes) and exited 0 with SIGNOFF OPEN.
+The device tables took 78.5 s and the design point's tables 21 s, the 1003 tests and the plots
+came before the sign-off, the sign-off rows 1429 s and the five faults 868 s, and the three tests
+of `tests/signed` ran last. Of the bench run time the 16 thd runs took 2507 s at two at a time,
+boost 179 s and settle 143 s for six runs each, and the noise bench 11 s for its six runs. A
+review helper ran short ngspice jobs on the other six cores for part of that time. In
+core-minutes (wall time times the two cores, an upper bound) the flow is about 3 for the tables,
+42 for the thd runs, 5 for the other benches, 29 for the faults and 11 for the sizing, netlists,
+layout, plots and tests. The commits after c5a379a add one planted sizing to `tests/signed`,
+about half a minute on two cores, and were not timed on two cores.
 
 A clean clone of commit 1833263 (the block as `empis size` sizes it), run with an empty HOME under
 `taskset -c 0,1`, took 2546 s (42 minutes): device tables 96 s and the finger tables 11 s, 885
