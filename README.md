@@ -138,7 +138,7 @@ of `tests/signed` ran last. Of the bench run time the 16 thd runs took 2507 s at
 boost 179 s and settle 143 s for six runs each, and the noise bench 11 s for its six runs. A
 review helper ran short ngspice jobs on the other six cores for part of that time. In
 core-minutes (wall time times the two cores, an upper bound) the flow is about 3 for the tables,
-42 for the thd runs, 5 for the other benches, 29 for the faults and 11 for the sizing, netlists,
+42 for the thd runs, 6 for the other benches, 29 for the faults and 11 for the sizing, netlists,
 layout, plots and tests. The commits after c5a379a add one planted sizing to `tests/signed`,
 about half a minute on two cores, and were not timed on two cores.
 
