@@ -771,17 +771,22 @@ proc empis::size::fixed_value {fixed value} {
     dict get $fixed $value
 }
 
-# Model, length and finger width of every device that the current estimate
-# reads, each once
+# Model, length and finger width of a device of the current estimate, the
+# key of its table
+proc empis::size::geometry {fixed model width length} {
+    list $model [fixed_value $fixed $length] [finger_width $fixed [dict get $fixed $width]]
+}
+
+# Every geometry that the current estimate reads, each once
 proc empis::size::estimate_geometries {fixed} {
     variable leakers
     variable loads
     set geometries {}
     foreach {name model width length count phase gate} $leakers {
-        lappend geometries [list $model [fixed_value $fixed $length] [finger_width $fixed [dict get $fixed $width]]]
+        lappend geometries [geometry $fixed $model $width $length]
     }
     foreach {net name model width length count} $loads {
-        lappend geometries [list $model [fixed_value $fixed $length] [finger_width $fixed [dict get $fixed $width]]]
+        lappend geometries [geometry $fixed $model $width $length]
     }
     lsort -unique $geometries
 }
@@ -802,14 +807,12 @@ proc empis::size::sweeps {design fixed} {
         lappend tables [list {*}$geometry $current_process [dict get $design temp_high]]
     }
     set result {}
-    set seen {}
     foreach table $tables {
         lassign $table model length width process temp
         set length [empis::sweep::format_length $length]
         set width [empis::sweep::format_length $width]
         set options [list -device $model -l $length -w $width -corner $process -temp $temp]
-        if {$options ni $seen} {
-            lappend seen $options
+        if {$options ni $result} {
             lappend result $options
         }
     }
@@ -884,8 +887,7 @@ proc empis::size::boost_current {tables handles design fixed} {
     # gates and wiring of the driven nets
     set nets {}
     foreach {net name model width length count} $loads {
-        set finger [finger_width $fixed [dict get $fixed $width]]
-        set handle [dict get $handles [list $model [fixed_value $fixed $length] $finger]]
+        set handle [dict get $handles [geometry $fixed $model $width $length]]
         set source [expr {$model eq "pfet_01v8_lvt" ? $vdd : 0.0}]
         set gate [expr {$count * [dict get $fixed $width] * [integral $handle cgg_f_um $source vgs 0.0 $vdd 0.0]}]
         if {![dict exists $nets $net]} {
@@ -910,8 +912,7 @@ proc empis::size::boost_current {tables handles design fixed} {
     # off devices
     set fractions [phase_fractions $design]
     foreach {name model width length count phase gate} $leakers {
-        set finger [finger_width $fixed [dict get $fixed $width]]
-        set handle [dict get $handles [list $model [fixed_value $fixed $length] $finger]]
+        set handle [dict get $handles [geometry $fixed $model $width $length]]
         set across $vdd
         set off 0.0
         switch $gate {
