@@ -19,6 +19,27 @@ proc stays_off {times values level from to} {
     expr {$again - $to}
 }
 
+# A path that conducts at time has been on since it last rose through level,
+# or since from where it conducted all along
+proc on_since {times values level from time} {
+    set index [wrdata::first_index $times $time]
+    set t1 $time
+    set v1 [wrdata::value_at $times $values $time]
+    for {incr index -1} {$index >= 0} {incr index -1} {
+        set t0 [lindex $times $index]
+        set v0 [lindex $values $index]
+        if {$v0 < $level} {
+            return [expr {max($from, $t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0))}]
+        }
+        if {$t0 <= $from} {
+            break
+        }
+        set t1 $t0
+        set v1 $v0
+    }
+    return $from
+}
+
 wrdata::main {
     set columns {time ph1 ph2 gb vcm inp inn gp gn cbtp cbtn tgc rchp rchn ivdd}
     set period $wrdata::period
@@ -109,6 +130,8 @@ wrdata::main {
         # start of track, from the PH2 falling edge before this period's PH1 rise
         set ph2_fall [edge "PH2 falling edge" $time $ph2 $half_vdd fall \
             [expr {$begin - $period / 2}] [expr {$begin + $period / 2}] $k]
+        set hold_start [edge "PH2 rising edge before track" $time $ph2 $half_vdd rise \
+            [expr {$ph2_fall - $period}] $ph2_fall $k]
         foreach half {p n} {
             set recharge_off [edge "$half recharge off" $time $recharge($half) $threshold fall \
                 $ph2_fall [expr {$begin + $period / 2}] $k]
@@ -118,8 +141,15 @@ wrdata::main {
             }
             set joins {}
             foreach path {connect helper} {
-                set on [wrdata::crossing $time [set ${path}($half)] $threshold rise \
-                    $ph2_fall [expr {$begin + $period / 2}]]
+                # A path that already conducts as PH2 falls has joined Cb to the gate
+                # during hold, so it is taken as on from its last rise within hold.
+                set values [set ${path}($half)]
+                if {[wrdata::value_at $time $values $ph2_fall] >= $threshold} {
+                    set on [on_since $time $values $threshold $hold_start $ph2_fall]
+                } else {
+                    set on [wrdata::crossing $time $values $threshold rise \
+                        $ph2_fall [expr {$begin + $period / 2}]]
+                }
                 if {$on ne ""} {
                     lappend joins $on
                 }

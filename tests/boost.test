@@ -197,6 +197,34 @@ test boost-7.9 {a switch that turns on again still leaves the current and VGS fi
     list [close_to [figure $result iavg_ua] 2.0 1e-6] [figure $result vgs_min_v] [lindex [order $result] 1]
 } -result {1 0.5 main_again}
 
+test boost-7.10 {a connect PMOS that conducts from 2.5 ns before PH2 falls reads a negative margin} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {40 {connect_p -12.0}}]]
+} -result {-5.000 recharge_connect p 40}
+
+test boost-7.11 {a helper NMOS that conducts from 2.5 ns before PH2 falls reads a negative margin} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {40 {helper -12.0}}]]
+} -result {-4.931 recharge_connect p 40}
+
+test boost-7.12 {a connect PMOS that conducts all through hold is taken as on from the PH2 rise} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {39 {connect_off_n 245.0}}]]
+} -result {-117.500 recharge_connect n 40}
+
+test boost-7.13 {a connect PMOS that turns off late in hold and on again is read from its last rise} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {39 {connect_off_p 130.0} 40 {connect_p -12.0}}]]
+} -result {-5.000 recharge_connect p 40}
+
+test boost-7.14 {a connect PMOS that rises just before PH2 falls is on at the edge} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {40 {connect_p -9.7}}]]
+} -result {-2.700 recharge_connect p 40}
+
+test boost-7.15 {a connect PMOS that rises just after PH2 falls is read at its rise} -body {
+    order [run_bench boost.tcl [boost_record order.dat {} {40 {connect_p -9.3}}]]
+} -result {-2.300 recharge_connect p 40}
+
+test boost-7.16 {a clean record reads the connect margin from the rise in track} -body {
+    regexp -inline {recharge_connect \S+} [lindex [run_bench boost.tcl [boost_record order.dat]] 1]
+} -result {{recharge_connect 9.000}}
+
 test boost-8.1 {current pushed back into VDD is not credited, and the net figure is printed beside} -body {
     set result [run_bench boost.tcl [boost_record back.dat {back 5e-6}]]
     list [close_to [figure $result iavg_ua] 2.0 1e-6] [close_to [figure $result iavg_net_ua] 1.8 1e-6]

@@ -226,13 +226,8 @@ proc check_inputs {bench deck design} {
                 }
                 same $name [source_of $deck $name pwl] $expected
             }
-            set transfers [lmap {time level} [lrange [source_of $deck vxfer pwl] 2 end] {
-                if {$level != 0} continue
-                expr {round(floor($time / $period))}
-            }]
-            if {[lsort -unique -integer $transfers] ne {7 8 16 23 24 32}} {
-                error "transfers in periods [lsort -unique -integer $transfers]"
-            }
+            # a transfer in every period, as the integrator makes
+            same "vxfer repeat" [lindex [source_of $deck vxfer pulse] end] $period
             same tran [dict get $deck tran] [list $period [expr {33 * $period}] 0 [expr {$period / 2500}]]
         }
     }
@@ -283,6 +278,13 @@ foreach bench {thd boost settle} {
             [design_of [file join $root build sampler design.tcl]]
     } -result {ok ok ok}
 }
+
+# The tracking current drops voltage across both switches in the same sense, so
+# the residual adds the bottom-plate drop to the main-switch drop
+test design-settle-residual {the settle deck reads the residual of both switches of each half} -body {
+    regexp -line {^let residual = v\(inp\) - v\(sp\) \+ v\(bp\) - v\(inn\) \+ v\(sn\) - v\(bn\)$} \
+        [viewFile [file join $root build benches settle.spice]]
+} -result 1
 
 # the same testbenches netlisted at 0.8 V and 2 MHz
 foreach bench {thd boost settle} {

@@ -98,18 +98,68 @@ proc tone_record {name harmonics {spurs {}} {rows 1040} {amplitude 0.5}} {
     return [write_clocked $name $values]
 }
 
-# Settle record: s0 s1 sref at rows 8 9 17, s0b s1b srefb at rows 24 25 33
-proc settle_record {name s0 s1 sref s0b s1b srefb {rows 40}} {
+# Settle record: s0 up to row 8, s1 at row 9 and sref from row 10, then s0b up
+# to row 24, s1b at row 25 and srefb from row 26. Beside it goes the edge
+# record (NAME_edge.dat), whose options are the signed residuals at the end of
+# track in percent of the input (-top, -bottom), the residual once GB starts to
+# fall (-kick, plus -offset volts in every period), where GB - VCM falls through
+# 0.4 V (-opening, ns after the end of track at -track_end ns, empty for never)
+# and the differential input step.
+proc settle_record {name s0 s1 sref s0b s1b srefb {rows 40} args} {
     set values {}
     for {set row 0} {$row < $rows} {incr row} {
-        lappend values 0.123
+        lappend values [expr {$row <= 8 ? $s0 : $row == 9 ? $s1 : $row <= 17 ? $sref :
+            $row <= 24 ? $s0b : $row == 25 ? $s1b : $srefb}]
     }
-    foreach row {8 9 17 24 25 33} value [list $s0 $s1 $sref $s0b $s1b $srefb] {
-        if {$row < $rows} {
-            lset values $row $value
+    set path [write_clocked $name $values]
+    edge_record "[file rootname $name]_edge[file extension $name]" {*}$args
+    return $path
+}
+
+proc edge_record {name args} {
+    set options [dict merge [dict create -top 0.0 -bottom 0.0 -kick 0.0 -offset 0.0 -opening 1.93 -input 0.5 \
+        -periods 34 -track_end 115.0 -period $::period] $args]
+    dict with options {}
+    set ns 1e-9
+    set period ${-period}
+    set track_end ${-track_end}
+    set times {}
+    set waves {input {} residual {} opening {}}
+    set step_up [expr {7.72 * $period}]
+    set step_back [expr {16.72 * $period}]
+    set step_down [expr {23.72 * $period}]
+    for {set k 0} {$k < ${-periods}} {incr k} {
+        set start [expr {$k * $period}]
+        for {set offset 0.0} {$offset * $ns < $period} {set offset [expr {$offset + 1.0}]} {
+            lappend times [expr {$start + $offset * $ns}]
+        }
+        set at [expr {$start + $track_end * $ns}]
+        set tracked [expr {$at > $step_down ? -${-input} : $at > $step_up && $at < $step_back ? ${-input} : 0.0}]
+        set end [expr {$k == 8 ? ${-top} : $k == 24 ? ${-bottom} : 0.0}]
+        set kick [expr {$k == 8 || $k == 24 ? ${-kick} : 0.0}]
+        set window [lmap offset {-15 0 1 10 11} {expr {$start + ($track_end + $offset) * $ns}}]
+        dict lappend waves residual \
+            [lindex $window 0] [expr {$end * $tracked / 100.0}] [lindex $window 1] [expr {$end * $tracked / 100.0}] \
+            [lindex $window 2] [expr {$kick * $tracked / 100.0 + ${-offset}}] \
+            [lindex $window 3] [expr {$kick * $tracked / 100.0 + ${-offset}}] \
+            [lindex $window 4] 0.0
+        if {${-opening} eq ""} {
+            dict lappend waves opening [expr {$start + $ns}] 1.05
+        } else {
+            set fall [expr {$start + ($track_end + ${-opening} - 0.93) * $ns}]
+            dict lappend waves opening [expr {$start + $ns}] 1.05 $fall 1.05 [expr {$fall + 2 * $ns}] -0.35 \
+                [expr {$start + $period - 2 * $ns}] -0.35
         }
     }
-    return [write_clocked $name $values]
+    set stop [expr {${-periods} * $period}]
+    lappend times $stop
+    dict lappend waves input 0.0 0.0 $step_up 0.0 [expr {$step_up + $ns}] ${-input} \
+        $step_back ${-input} [expr {$step_back + $ns}] 0.0 $step_down 0.0 [expr {$step_down + $ns}] [expr {-${-input}}]
+    set columns [dict create time $times]
+    foreach column {residual opening input} {
+        dict set columns $column [pwl [dict get $waves $column] $times]
+    }
+    return [write_columns $name $columns]
 }
 
 # Piecewise-linear value of points {t v t v ...} at sorted times
@@ -135,7 +185,9 @@ proc pwl {points times} {
 # period and land exactly on a row, so each crossing reads back exactly.
 # The settings keys are vgs_p vgs_n bottom_off main_off_p main_off_n
 # recharge_on_p recharge_on_n recharge_off_p recharge_off_n connect_p
-# connect_n helper current duty back. helper is where GB takes the helper
+# connect_n connect_off_p connect_off_n helper current duty back. connect_off_p
+# and connect_off_n are where the connect path of a half starts to turn off
+# after track, and may lie past the period end. helper is where GB takes the helper
 # NMOS of both halves across 0.4 V, back a current pushed into VDD from 200 ns
 # to 210 ns, and again_bottom, again_p, again_n, again_rp and again_rn, where
 # set, the times at which a switch turns on again for 0.3 ns. The changes
@@ -143,7 +195,7 @@ proc pwl {points times} {
 proc boost_record {name {settings {}} {changes {}} {fill 10.0}} {
     set base [dict create vgs_p 0.65 vgs_n 0.65 bottom_off 117.0 main_off_p 119.0 main_off_n 119.0 \
         recharge_on_p 128.0 recharge_on_n 128.0 recharge_off_p 243.0 recharge_off_n 243.0 \
-        connect_p 2.0 connect_n 2.0 helper 4.0 current 8e-6 duty 62.5 back 0.0 \
+        connect_p 2.0 connect_n 2.0 connect_off_p 116.6 connect_off_n 116.6 helper 4.0 current 8e-6 duty 62.5 back 0.0 \
         again_bottom {} again_p {} again_n {} again_rp {} again_rn {}]
     set base [dict merge $base $settings]
     set vdd 0.7
@@ -171,10 +223,11 @@ proc boost_record {name {settings {}} {changes {}} {fill 10.0}} {
         }
         foreach half {p n} {
             set connect [set connect_$half]
+            set connect_off [set connect_off_$half]
             set main_off [set main_off_$half]
             set vgs [set vgs_$half]
             lappend wave(c$half) {*}[list [{*}$at [expr {$connect - 0.3}]] -0.3 [{*}$at $connect] 0.4 \
-                [{*}$at [expr {$connect + 0.2}]] 1.0 [{*}$at 116.6] 1.0 [{*}$at 117.2] -0.3]
+                [{*}$at [expr {$connect + 0.2}]] 1.0 [{*}$at $connect_off] 1.0 [{*}$at [expr {$connect_off + 0.6}]] -0.3]
             lappend wave(d$half) {*}[list [{*}$at [expr {$connect + 0.3}]] -0.3 [{*}$at [expr {$connect + 1.0}]] $vgs \
                 [{*}$at [expr {$main_off - 0.2}]] $vgs [{*}$at $main_off] [expr {min($vgs, 0.4)}] \
                 [{*}$at [expr {$main_off + 0.3}]] -0.3]
@@ -218,8 +271,8 @@ proc boost_record {name {settings {}} {changes {}} {fill 10.0}} {
         vcm [lrepeat [llength $times] 0.35] inp $inp inn $inn \
         gp [lmap value [pwl $wave(dp) $times] source $inp {expr {$source + $value}}] \
         gn [lmap value [pwl $wave(dn) $times] source $inn {expr {$source + $value}}] \
-        cbtp [lmap value [pwl $wave(cp) $times] gate $tgc {expr {$gate + $value}}] \
-        cbtn [lmap value [pwl $wave(cn) $times] gate $tgc {expr {$gate + $value}}] \
+        cbtp [lmap value [pwl [lsort -stride 2 -real $wave(cp)] $times] gate $tgc {expr {$gate + $value}}] \
+        cbtn [lmap value [pwl [lsort -stride 2 -real $wave(cn)] $times] gate $tgc {expr {$gate + $value}}] \
         tgc $tgc rchp [pwl $wave(rp) $times] rchn [pwl $wave(rn) $times] ivdd [pwl $wave(ivdd) $times]]
     return [write_columns $name $columns]
 }

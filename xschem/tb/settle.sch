@@ -11,7 +11,7 @@ T {device under test} -40 330 0 0 0.4 0.4 {}
 T {readout} 760 330 0 0 0.4 0.4 {}
 T {reset 1.5 ns before the middle of the gap between PH1 and PH2, transfer from PH2 rise + 2 ns to PH2 fall - 2 ns, each edge at least 1 ns from a clock edge} 760 380 0 0 0.3 0.3 {}
 T {inputs} 1740 -200 0 0 0.4 0.4 {}
-T {transfers in periods 7 8 16 23 24 32 only} 1380 170 0 0 0.3 0.3 {}
+T {a transfer in every period, as in the integrator} 1380 170 0 0 0.3 0.3 {}
 T {steps during hold of periods 7, 16 and 23, at 0.72 of the period} 1740 230 0 0 0.3 0.3 {}
 T {csample is the nominal Cs, cs_units MIM units of (unit_w + 0.15) um square at 2 fF/um2} -40 1000 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=vdd}
@@ -157,13 +157,7 @@ C {gnd.sym} 1840 780 0 0 {name=l57 lab=0}
 C {vsource.sym} 1120 0 0 0 {name=vrst value="pulse(0 1 \{rst_delay\} \{read_edge\} \{read_edge\} \{rst_width\} \{tper\})" savecurrent=false}
 C {lab_pin.sym} 1120 -60 0 1 {name=l58 sig_type=std_logic lab=rst}
 C {gnd.sym} 1120 60 0 0 {name=l59 lab=0}
-C {vsource.sym} 1420 0 0 0 {name=vxfer value="pwl(0 0
-+ \{7*tper+xfer_delay\} 0 \{7*tper+xfer_delay+read_edge\} 1 \{7*tper+xfer_end\} 1 \{7*tper+xfer_end+read_edge\} 0
-+ \{8*tper+xfer_delay\} 0 \{8*tper+xfer_delay+read_edge\} 1 \{8*tper+xfer_end\} 1 \{8*tper+xfer_end+read_edge\} 0
-+ \{16*tper+xfer_delay\} 0 \{16*tper+xfer_delay+read_edge\} 1 \{16*tper+xfer_end\} 1 \{16*tper+xfer_end+read_edge\} 0
-+ \{23*tper+xfer_delay\} 0 \{23*tper+xfer_delay+read_edge\} 1 \{23*tper+xfer_end\} 1 \{23*tper+xfer_end+read_edge\} 0
-+ \{24*tper+xfer_delay\} 0 \{24*tper+xfer_delay+read_edge\} 1 \{24*tper+xfer_end\} 1 \{24*tper+xfer_end+read_edge\} 0
-+ \{32*tper+xfer_delay\} 0 \{32*tper+xfer_delay+read_edge\} 1 \{32*tper+xfer_end\} 1 \{32*tper+xfer_end+read_edge\} 0)" savecurrent=false}
+C {vsource.sym} 1420 0 0 0 {name=vxfer value="pulse(0 1 \{xfer_delay\} \{read_edge\} \{read_edge\} \{xfer_end-xfer_delay-read_edge\} \{tper\})" savecurrent=false}
 C {lab_pin.sym} 1420 -60 0 1 {name=l60 sig_type=std_logic lab=xfer}
 C {gnd.sym} 1420 60 0 0 {name=l61 lab=0}
 C {vsource.sym} 1780 0 0 0 {name=vinp value="pwl(0 \{vcm\} \{7*tper+step_at\} \{vcm\}
@@ -193,8 +187,12 @@ set num_threads=1
 option method=gear rshunt=1e12
 run
 let sample = v(qp) - v(qn)
-linearize sample
+let residual = v(inp) - v(sp) + v(bp) - v(inn) + v(sn) - v(bn)
+let opening = v(xdut.gb) - v(vcm)
+let input = v(inp) - v(inn)
 set wr_singlescale
 set wr_vecnames
+wrdata settle_edge.dat residual opening input
+linearize sample
 wrdata settle.dat sample
 .endc"}
