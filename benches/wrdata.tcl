@@ -182,7 +182,8 @@ proc wrdata::read {path columns {scale time}} {
     # A cheap character check and one scan per line keep a 100k-row file to
     # about a second. The character check also keeps out nan and inf, which
     # ngspice writes for a failed value, and the closing %n catches a field
-    # that scan read only in part.
+    # that scan read only in part. The field count catches a field that scan
+    # reads as two (0.5-0.3 scans as 0.5 and -0.3).
     set width [llength $names]
     set format "[string trim [string repeat {%g } $width]]%n"
     set rows {}
@@ -193,7 +194,7 @@ proc wrdata::read {path columns {scale time}} {
         if {$line eq ""} {
             continue
         }
-        if {[regexp {^[-+.0-9eE \t]*$} $line]} {
+        if {[regexp {^[-+.0-9eE \t]*$} $line] && [llength $line] == $width} {
             set values [scan $line $format]
             if {[lindex $values end] == [string length $line]} {
                 lappend rows [lrange $values 0 end-1]
@@ -216,6 +217,10 @@ proc wrdata::read {path columns {scale time}} {
     if {[llength $rows] == 0} {
         fail "$path: no data rows"
     }
+    if {[llength $rows] == 1} {
+        fail "$path: one data row, too few for a record"
+    }
+    check_increasing $path [lmap row $rows {lindex $row 0}] $scale
 
     set record {}
     foreach column $columns index $indices {
@@ -243,12 +248,13 @@ proc wrdata::check_clock_rows {path times} {
     }
 }
 
-proc wrdata::check_increasing {path times} {
+proc wrdata::check_increasing {path times {scale time}} {
+    set unit [expr {$scale eq "time" ? " s" : $scale eq "frequency" ? " Hz" : ""}]
     set previous -Inf
     set row 0
     foreach time $times {
         if {$time < $previous} {
-            fail [format "%s: time goes back at row %d (%.9g s after %.9g s)" $path $row $time $previous]
+            fail [format "%s: %s goes back at row %d (%.9g%s after %.9g%s)" $path $scale $row $time $unit $previous $unit]
         }
         set previous $time
         incr row

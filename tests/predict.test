@@ -262,6 +262,83 @@ test predict-4.6 {a missing netlist is an error} -body {
     empis::predict::load [file join $cases design.tcl] [file join $cases sizing] [file join $scratch none.spice]
 } -returnCodes error -match glob -result {*none.spice: no such file}
 
+# Netlists of tests/cases/predict/units against the sizes beside them
+
+set units [file join $cases units]
+set units_sizing [file join $scratch units]
+file mkdir $units_sizing
+file copy -force [file join $units sizes.tcl] [file join $cases sizing predictions.tcl] $units_sizing
+
+proc load_units {netlist} {
+    empis::predict::load [file join $::cases design.tcl] $::units_sizing [file join $::units $netlist]
+}
+
+test predict-4.10 {the netlist of the sizes beside it is taken} -body {
+    dict get [load_units netlist.spice] switch
+} -result {model sky130_fd_pr__nfet_01v8_lvt l 0.35 w 2.0 nf 1 m 2}
+
+test predict-4.11 {a netlist with one Cb unit more fails and names cb_units} -body {
+    load_units cb_extra.spice
+} -returnCodes error -result "[file join $units cb_extra.spice]: XCB in bootstrap_switch gives cb_units 11 but [file join $units_sizing sizes.tcl] has cb_units 10, so the netlist was not built from these sizes"
+
+test predict-4.12 {a netlist with one Cs unit more in one half fails and names cs_units} -body {
+    load_units cs_extra.spice
+} -returnCodes error -result "[file join $units cs_extra.spice]: XCSP in sampler gives cs_units 5 but [file join $units_sizing sizes.tcl] has cs_units 4, so the netlist was not built from these sizes"
+
+test predict-4.13 {empis predict stops on a netlist with one Cb unit more before it runs anything} -body {
+    lassign [run_empis predict -design [file join $cases design.tcl] -sizing $units_sizing \
+        -netlist [file join $units cb_extra.spice] -out [file join $scratch cb_extra] -jobs 1] status stdout stderr
+    list $status [string match "empis: *cb_extra.spice: XCB in bootstrap_switch gives cb_units 11 but *" $stderr] \
+        [file exists [file join $scratch cb_extra run]]
+} -result {1 1 0}
+
+# One device of the units netlist changed
+proc check_changed {old new {sizes ""}} {
+    set text [viewFile [file join $::units netlist.spice]]
+    if {[string first $old $text] < 0} {
+        error "no '$old' in the units netlist"
+    }
+    if {$sizes eq ""} {
+        set sizes [empis::predict::read_array [file join $::units sizes.tcl] size]
+    }
+    empis::predict::check_devices sizes.tcl $sizes net.spice [string map [list $old $new] $text]
+}
+
+test predict-4.14 {a unit width within 1e-9 of its size is taken, and one just past it fails} -body {
+    check_changed "XCB CBT CBB sky130_fd_pr__cap_mim_m3_1 W=6.75" "XCB CBT CBB sky130_fd_pr__cap_mim_m3_1 W=6.750000005"
+    list [catch {check_changed "XCB CBT CBB sky130_fd_pr__cap_mim_m3_1 W=6.75" "XCB CBT CBB sky130_fd_pr__cap_mim_m3_1 W=6.75000001"} message] $message
+} -result {1 {net.spice: XCB in bootstrap_switch gives unit_w 6.75000001 but sizes.tcl has unit_w 6.75, so the netlist was not built from these sizes}}
+
+test predict-4.15 {a fixed width of the sampler that differs from its size fails} -body {
+    check_changed "XBOTN BN GB VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3" "XBOTN BN GB VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4"
+} -returnCodes error -result {net.spice: XBOTN in sampler gives bottom_w 4 but sizes.tcl has bottom_w 3, so the netlist was not built from these sizes}
+
+test predict-4.16 {a length that the schematic draws and the netlist changes fails} -body {
+    check_changed "XHELP CBT GB G VSS sky130_fd_pr__nfet_01v8_lvt L=0.35" "XHELP CBT GB G VSS sky130_fd_pr__nfet_01v8_lvt L=0.5"
+} -returnCodes error -result {net.spice: XHELP in bootstrap_switch has L=0.5 where the schematic draws 0.35}
+
+test predict-4.17 {a Cb without m is one unit, which fails against ten} -body {
+    check_changed "W=6.75 L=6.75 m=10" "W=6.75 L=6.75"
+} -returnCodes error -result {net.spice: XCB in bootstrap_switch gives cb_units 1 but sizes.tcl has cb_units 10, so the netlist was not built from these sizes}
+
+test predict-4.18 {a garbled or missing width fails} -body {
+    list [catch {check_changed "XCLAMP CBT G VDD CBT sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8" "XCLAMP CBT G VDD CBT sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8u"} message] $message \
+        [catch {check_changed "XCLAMP CBT G VDD CBT sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8" "XCLAMP CBT G VDD CBT sky130_fd_pr__pfet_01v8_lvt L=0.5"} message] $message
+} -result {1 {net.spice: XCLAMP in bootstrap_switch has W=8u, not a number} 1 {net.spice: XCLAMP in bootstrap_switch has no W: XCLAMP CBT G VDD CBT sky130_fd_pr__pfet_01v8_lvt L=0.5 nf=1 m=1}}
+
+test predict-4.19 {a device that the netlist leaves out fails where sizes.tcl holds its key} -body {
+    check_changed "XCD CDT CDB sky130_fd_pr__cap_mim_m3_1 W=6.75 L=6.75 m=6\n" ""
+} -returnCodes error -result {net.spice: sampler has no XCD, which carries cd_units and unit_w of sizes.tcl}
+
+test predict-4.20 {a device in the netlist whose key sizes.tcl lacks fails} -body {
+    set sizes [dict remove [empis::predict::read_array [file join $units sizes.tcl] size] nand_keeper_l]
+    check_changed XNANDP2 XNANDP2 $sizes
+} -returnCodes error -result {sizes.tcl: no nand_keeper_l in ::size}
+
+test predict-4.21 {a device on a continuation line is read whole} -body {
+    check_changed "XCB CBT CBB sky130_fd_pr__cap_mim_m3_1 W=6.75 L=6.75 m=10" "XCB CBT CBB sky130_fd_pr__cap_mim_m3_1\n+ W=6.75 L=6.75\n+ m=11"
+} -returnCodes error -result {net.spice: XCB in bootstrap_switch gives cb_units 11 but sizes.tcl has cb_units 10, so the netlist was not built from these sizes}
+
 # Measurements on records made here. The runs are 8 periods of 250 ns, so
 # the last period starts at 1750 ns, PH1 is high from 1751 ns and crosses
 # VDD/2 on its way down at 1865.5 ns.
@@ -332,15 +409,14 @@ test predict-5.6 {the fit of an exponential returns its time constant} -body {
 
 foreach {number first second outcome} {
     1 5.0 5.49 pass
-    2 5.0 5.51 error
+    2 5.0 5.51 {the decay is not exponential from 0 ns to 40 ns after the PH1 rise: its halves give tau 5 ns and 5.51 ns}
     3 5.49 5.0 pass
-    4 5.51 5.0 error
+    4 5.51 5.0 {the decay is not exponential from 0 ns to 40 ns after the PH1 rise: its halves give tau 5.51 ns and 5 ns}
 } {
-    test predict-5.7.$number "halves of $first ns and $second ns: $outcome" -body {
+    test predict-5.7.$number "halves of $first ns and $second ns: [expr {$outcome eq "pass" ? "pass" : "error"}]" -body {
         lassign [decay $first $second] times values
         if {[catch {empis::predict::fit_decay $times $values 0 40e-9} message]} {
-            string match "the decay is not exponential*" $message
-            return error
+            return $message
         }
         return pass
     } -result $outcome
@@ -421,6 +497,51 @@ test predict-6.5 {a record that ends before the run does is an error} -body {
 test predict-6.6 {a record that reaches the end of the run is taken} -body {
     empis::predict::check_end [dict create time {0.0 1e-9 2000e-9}] $design
 } -result {}
+
+test predict-6.7 {a record of two rows, the second at the same time, is taken} -body {
+    empis::predict::read_record [write_file [file join $scratch two.dat] \
+        " time ph1\n 1e-9 0.0\n 1e-9 0.7\n"] {time ph1}
+} -result {time {1e-9 1e-9} ph1 {0.0 0.7}}
+
+# Records that the wrdata reader refuses, for empis predict and for a bench
+# post-processor alike. thd.tcl reads the design point before its record.
+set refused_records {
+    1 partly {a field read only in part}
+        " time sample\n 0.0 0.1\n 2.5e-07 0.11\n 5e-07 0.12e\n 7.5e-07 0.13\n"
+        {line 4, column sample: '0.12e' is not a number}
+    2 split {a field that scans as two}
+        " time ph1 sample\n 0.0 0.7 0.1\n 2.5e-07 0.7 0.11\n 5e-07 0.7-0.12\n 7.5e-07 0.7 0.13\n"
+        {line 4 has 2 fields, the header names 3}
+    3 back {time that goes back by 1 fs}
+        " time sample\n 0.0 0.1\n 2.5e-07 0.11\n 2.49999999e-07 0.12\n 7.5e-07 0.13\n"
+        {time goes back at row 2 (2.49999999e-07 s after 2.5e-07 s)}
+    4 short {a single data row}
+        " time sample\n 0.0 0.1\n"
+        {one data row, too few for a record}
+}
+
+proc run_thd {path} {
+    set ::env(EMPIS_DESIGN) [file join $::cases design.tcl]
+    set out [file join $::scratch thd.out]
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::root benches thd.tcl] $path >$out 2>@1} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    unset ::env(EMPIS_DESIGN)
+    list $status [string trim [viewFile $out]]
+}
+
+foreach {number name what text message} $refused_records {
+    set path [write_file [file join $scratch $name.dat] $text]
+    test predict-6.8.$number "empis predict refuses a record with $what" -body {
+        empis::predict::read_record $path {time sample}
+    } -returnCodes error -result "$path: $message"
+
+    test predict-6.9.$number "thd.tcl refuses a record with $what through the same reader" -body {
+        run_thd $path
+    } -result [list 1 "error: thd.tcl: $path: $message"]
+}
 
 # Command line
 

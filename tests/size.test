@@ -128,7 +128,8 @@ test size-2.2 {Cs just under four units takes four, just over takes five} -body 
 } -result {4 5}
 
 test size-2.3 {a noise target twice as strict takes four times the capacitance} -body {
-    set strict [dict get [empis::size::cs_equation [mim_tables] [dict replace $design noise_target_uvrms 8.75] $fixed] needed]
+    set strict [dict get [empis::size::cs_equation [mim_tables] \
+        [dict replace $design noise_target_uvrms [expr {[dict get $design noise_target_uvrms] / 2.0}]] $fixed] needed]
     set plain [dict get [empis::size::cs_equation [mim_tables] $design $fixed] needed]
     format %.3f [expr {$strict / $plain}]
 } -result 4.000
@@ -234,6 +235,19 @@ test size-4.3 {Cb beyond cb_units_max names the equation and the corner} -body {
         empis::size::cb_equation [two_corner_tables] $design $fixed
     }
 } -returnCodes error -match glob -result {Cb equation: 60 units are needed at tt 27 C, cap low, more than cb_units_max (48)}
+
+# 780 fF and 800 fF both round to 9 units
+foreach {case corners} {4.4 {{tt 27} {fs 85}} 4.5 {{fs 85} {tt 27}}} {
+    test size-$case "of two corners that round to the same units the larger Cb decides ($corners)" -body {
+        with_stub empis::size::cb_needed {tables design fixed corner vin} {
+            set cb [expr {$corner eq {fs 85} ? 800e-15 : 780e-15}]
+            return [dict create cb $cb start 0.6 target 0.595]
+        } {
+            set result [empis::size::cb_equation [dict create corners $corners mim $mim_cases] $design $fixed]
+            list [dict get $result corner] [dict get $result units] [lmap row [dict get $result rows] {lindex $row 1}]
+        }
+    } -result {{fs 85} 9 {9 9}}
+}
 
 proc settling_stub {slow_corner} {
     list if "\$corner eq {$slow_corner} && \$cap eq {low} && \$vin > 0.59" \

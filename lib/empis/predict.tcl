@@ -10,7 +10,7 @@ and to stdout, and the command fails when a comparison misses its bound.
 
   -design FILE   design point (array ::design), with the wiring allowance
   -sizing DIR    output folder of empis size (sizes.tcl, predictions.tcl)
-  -netlist FILE  schematic netlist of the sampler
+  -netlist FILE  schematic netlist of the sampler, drawn with the sizes of DIR
   -out DIR       run folders and predictions.md
   -jobs N        runs at a time (default: the number of cores)
   -kit KIT       process kit under PDK_ROOT (default: sky130A)}
@@ -69,8 +69,53 @@ and to stdout, and the command fails when a comparison misses its bound.
     variable other_keys {noise_temp noise_cap noise_uvrms current_process current_temp current_cap current_ua}
     variable cap_corners {nom low high}
 
-    # a field of a wrdata line
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    # Sized values that the schematic writes into the netlist, besides the
+    # main switch: subckt, instance, then W, L and m as a size key or as the
+    # value that the schematic draws. The sizing assumes the drawn values too.
+    variable drawn {
+        sampler          INV1_P  inv1_p_w        inv1_p_l        1
+        sampler          INV1_N  inv1_n_w        0.35            1
+        sampler          INV2_P  inv2_p_w        inv2_p_l        1
+        sampler          INV2_N  inv2_n_w        0.35            1
+        sampler          INV3_P  inv3_p_w        inv3_p_l        1
+        sampler          INV3_N  inv3_n_w        0.35            1
+        sampler          INV7_P  inv7_p_w        inv7_p_l        1
+        sampler          INV7_N  inv7_n_w        0.35            1
+        sampler          NANDP1  nand_p_w        nand_p_l        1
+        sampler          NANDP2  nand_keeper_w   nand_keeper_l   1
+        sampler          NANDN1  nand_n_w        0.35            1
+        sampler          NANDN2  nand_n_w        0.35            1
+        sampler          INV4_P  inv4_p_w        0.35            1
+        sampler          INV4_N  inv4_n_w        0.35            1
+        sampler          CD      unit_w          unit_w          cd_units
+        sampler          DCLAMP  doubler_clamp_w doubler_clamp_l 1
+        sampler          DUP     doubler_up_w    doubler_up_l    1
+        sampler          DDOWN   doubler_down_w  0.35            1
+        sampler          BOTP    bottom_w        0.35            1
+        sampler          BOTN    bottom_w        0.35            1
+        sampler          CSP     unit_w          unit_w          cs_units
+        sampler          CSN     unit_w          unit_w          cs_units
+        bootstrap_switch CLAMP   clamp_w         clamp_l         1
+        bootstrap_switch CONN    connect_w       connect_l       1
+        bootstrap_switch HELP    helper_w        0.35            1
+        bootstrap_switch CB      unit_w          unit_w          cb_units
+        bootstrap_switch PLATE   plate_w         0.35            1
+        bootstrap_switch BODYT   body_w          0.35            1
+        bootstrap_switch RECH    recharge_w      0.35            1
+        bootstrap_switch BODYH   body_w          0.35            1
+        bootstrap_switch DISU    discharge_w     0.35            1
+        bootstrap_switch DISL    discharge_w     0.35            1
+        bootstrap_switch NORP1   nor_p_w         0.35            1
+        bootstrap_switch NORP2   nor_p_w         0.35            1
+        bootstrap_switch NORN1   nor_n_w         0.35            1
+        bootstrap_switch NORN2   nor_n_w         0.35            1
+    }
+
+    # The wrdata reader of the bench post-processors. It is sourced on first
+    # use, because the planted-patch tests run empis size from a copy of bin
+    # and lib alone.
+    variable reader [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
+        benches wrdata.tcl]
 }
 
 proc empis::predict::usage_error {message} {
@@ -111,6 +156,7 @@ proc empis::predict::command {arguments} {
 
     set start [clock milliseconds]
     file delete [file join $out predictions.md]
+    load_reader
     set inputs [load $design $sizing $netlist]
     set measured [simulate $inputs $out $jobs $kit]
     set rows [comparisons [dict get $inputs predictions] $measured]
@@ -175,6 +221,7 @@ proc empis::predict::load {design_path sizing netlist_path} {
     set text [read_file $netlist_path]
     set switch [main_switch $netlist_path $text]
     check_sizes [file join $sizing sizes.tcl] $sizes $switch $netlist_path
+    check_devices [file join $sizing sizes.tcl] $sizes $netlist_path $text
     dict create design $design predictions $predictions switch $switch \
         netlist [wired_netlist $netlist_path $text $design_path $design]
 }
@@ -304,6 +351,35 @@ proc empis::predict::subckt_range {lines name} {
     return [list $first -1]
 }
 
+# Line of instance X<name> inside a subckt's range, joined with its
+# continuation lines, or "" where there is none
+proc empis::predict::instance_line {lines range name} {
+    lassign $range first last
+    set found ""
+    foreach line [lrange $lines $first $last] {
+        if {$found ne ""} {
+            if {![regexp {^\s*\+(.*)$} $line -> rest]} {
+                break
+            }
+            append found " $rest"
+        } elseif {[regexp -nocase "^\\s*X$name\\s" $line]} {
+            set found $line
+        }
+    }
+    return $found
+}
+
+# Parameters of an instance line as a dict, with the names in lower case
+proc empis::predict::parameters {line} {
+    set values {}
+    foreach field [regexp -all -inline {\S+} $line] {
+        if {[regexp {^([A-Za-z]+)=(\S+)$} $field -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
 # Model, W, L and nf of the main switch XMAIN in bootstrap_switch
 proc empis::predict::main_switch {path text} {
     set lines [split $text \n]
@@ -311,14 +387,7 @@ proc empis::predict::main_switch {path text} {
     if {$range eq "" || [lindex $range 1] < 0} {
         error "$path: no complete .subckt bootstrap_switch"
     }
-    lassign $range first last
-    set found ""
-    foreach line [lrange $lines $first $last] {
-        if {[regexp -nocase {^\s*XMAIN\s} $line]} {
-            set found $line
-            break
-        }
-    }
+    set found [instance_line $lines $range MAIN]
     if {$found eq ""} {
         error "$path: bootstrap_switch has no main switch XMAIN"
     }
@@ -326,12 +395,7 @@ proc empis::predict::main_switch {path text} {
     if {[llength $fields] < 6} {
         error "$path: XMAIN has no model: $found"
     }
-    set switch [dict create model [string tolower [lindex $fields 5]]]
-    foreach field [lrange $fields 6 end] {
-        if {[regexp {^([A-Za-z]+)=(\S+)$} $field -> name value]} {
-            dict set switch [string tolower $name] $value
-        }
-    }
+    set switch [dict merge [dict create model [string tolower [lindex $fields 5]]] [parameters $found]]
     foreach name {w l nf} {
         if {![dict exists $switch $name] || ![number [dict get $switch $name]]} {
             error "$path: XMAIN has no numeric [string toupper $name]: $found"
@@ -361,6 +425,56 @@ proc empis::predict::check_sizes {path sizes switch netlist_path} {
         set value [dict get $drawn $key]
         if {![number $size] || abs($size - $value) > 1e-9 * max(abs($size), 1.0)} {
             error "$netlist_path: XMAIN gives $key $value but $path has $key $size, so the netlist was not built from these sizes"
+        }
+    }
+}
+
+# Every other device of the drawn table. A device that the netlist leaves
+# out is an error where sizes.tcl holds one of its keys, and is passed over
+# where it holds none, as in the stand-in of tests/cases/predict/rc.
+proc empis::predict::check_devices {path sizes netlist_path text} {
+    variable drawn
+    set lines [split $text \n]
+    foreach {subckt name w l m} $drawn {
+        set range [subckt_range $lines $subckt]
+        if {$range eq "" || [lindex $range 1] < 0} {
+            error "$netlist_path: no complete .subckt $subckt"
+        }
+        set line [instance_line $lines $range $name]
+        if {$line eq ""} {
+            set held [lsort -unique [lmap key [list $w $l $m] {
+                if {![dict exists $sizes $key]} continue
+                set key
+            }]]
+            if {[llength $held] > 0} {
+                error "$netlist_path: $subckt has no X$name, which carries [join $held { and }] of $path"
+            }
+            continue
+        }
+
+        set values [dict merge {m 1} [parameters $line]]
+        foreach parameter {w l m} entry [list $w $l $m] {
+            set label [string toupper $parameter]
+            if {![dict exists $values $parameter]} {
+                error "$netlist_path: X$name in $subckt has no $label: $line"
+            }
+            set value [dict get $values $parameter]
+            if {![number $value]} {
+                error "$netlist_path: X$name in $subckt has $label=$value, not a number"
+            }
+            if {[number $entry]} {
+                if {abs($value - $entry) > 1e-9 * max(abs($entry), 1.0)} {
+                    error "$netlist_path: X$name in $subckt has $label=$value where the schematic draws $entry"
+                }
+                continue
+            }
+            if {![dict exists $sizes $entry]} {
+                error "$path: no $entry in ::size"
+            }
+            set size [dict get $sizes $entry]
+            if {![number $size] || abs($size - $value) > 1e-9 * max(abs($size), 1.0)} {
+                error "$netlist_path: X$name in $subckt gives $entry $value but $path has $entry $size, so the netlist was not built from these sizes"
+            }
         }
     }
 }
@@ -636,60 +750,22 @@ proc empis::predict::check_log {log} {
     }
 }
 
+proc empis::predict::load_reader {} {
+    variable reader
+    if {[namespace which ::wrdata::read] ne ""} {
+        return
+    }
+    if {![file isfile $reader]} {
+        error "$reader: no such file, so no run can be read"
+    }
+    uplevel #0 [list source $reader]
+}
+
 # Columns of a wrdata file written with wr_singlescale and wr_vecnames, as
 # a dict from each name to its list of values
 proc empis::predict::read_record {path columns} {
-    variable number
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set lines [split [read_file $path] \n]
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "$path: the first line must name the columns, starting with time"
-    }
-    set indices {}
-    foreach column $columns {
-        set index [lsearch -exact $names $column]
-        if {$index < 0} {
-            error "$path: no column '$column' (the file has: $names)"
-        }
-        lappend indices $index
-    }
-    set width [llength $names]
-    set rows {}
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path: line $line_number has [llength $fields] fields, the header names $width"
-        }
-        foreach field $fields name $names {
-            if {![regexp "^$number\$" $field]} {
-                error "$path: line $line_number, column $name: '$field' is not a number"
-            }
-        }
-        lappend rows $fields
-    }
-    if {[llength $rows] < 2} {
-        error "$path: [llength $rows] data rows, too few for a transient"
-    }
-    set record {}
-    foreach column $columns index $indices {
-        dict set record $column [lmap row $rows {expr {double([lindex $row $index])}}]
-    }
-    set previous -Inf
-    foreach time [dict get $record time] {
-        if {$time < $previous} {
-            error "$path: time goes back at [format %.9g $time] s"
-        }
-        set previous $time
-    }
-    return $record
+    load_reader
+    ::wrdata::read $path $columns
 }
 
 # Measurement

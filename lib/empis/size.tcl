@@ -433,10 +433,10 @@ proc empis::size::off_current {handle vin vgs across temp} {
     return $current
 }
 
-# Track time over which the node leaks before the boost bench samples it,
-# 2 ns before PH1 falls
-proc empis::size::leak_time {design} {
-    expr {([dict get $design ph1_fall_ns] - [dict get $design ph1_rise_ns] - 2.0) * 1e-9}
+# Track time over which the node leaks before it is read lead_ns before PH1
+# falls, by default where the boost bench samples VGS
+proc empis::size::leak_time {design {lead_ns 2.0}} {
+    expr {([dict get $design ph1_fall_ns] - [dict get $design ph1_rise_ns] - $lead_ns) * 1e-9}
 }
 
 # Capacitance that the leakage discharges: Cb and the node's own dQ/dVGS
@@ -522,13 +522,19 @@ proc empis::size::cb_equation {tables design fixed} {
     set wiring [expr {[dict get $design wire_top_follow_ff] * 1e-15}]
     set pairs {}
     set rows {}
+    set counts {}
     foreach corner [dict get $tables corners] {
         set result [cb_needed $tables $design $fixed $corner $vin]
         set units [expr {max(1, int(ceil(([dict get $result cb] - $wiring) / $unit - 1e-9)))}]
-        lappend pairs $corner $units
+        lappend pairs $corner [dict get $result cb]
+        dict set counts $corner $units
         lappend rows [list $corner $units [dict get $result cb] [dict get $result start]]
     }
-    lassign [empis::table::pick largest $pairs] corner units
+
+    # We pick the corner on the Cb before rounding. Corners that round to the
+    # same units would tie, and the first in the kit's order would be named.
+    set corner [lindex [empis::table::pick largest $pairs] 0]
+    set units [dict get $counts $corner]
     if {$units > [dict get $design cb_units_max]} {
         fail [format "Cb equation: %d units are needed at %s, more than cb_units_max (%d)" \
             $units [corner_name $corner low] [dict get $design cb_units_max]]
@@ -584,11 +590,18 @@ proc empis::size::bottom_ron {tables design fixed corner cap} {
     dict create ron [expr {$per_um / [dict get $fixed bottom_w]}] gb $gb
 }
 
-# Settling figures of one corner, capacitor corner and input level
-proc empis::size::settling {tables design fixed corner cap vin} {
+# Settling figures of one corner, capacitor corner and input level. With
+# lead_ns the gate has drooped by the clamp leakage until lead_ns before PH1
+# falls.
+proc empis::size::settling {tables design fixed corner cap vin {lead_ns ""}} {
     set unit [unit_cap $tables $fixed $cap]
     set cb [cb_total $tables $design $fixed $cap [dict get $fixed cb_units]]
     set vgs [start_vgs $tables $design $fixed $corner $vin $cb]
+    if {$lead_ns ne ""} {
+        set current [clamp_leakage $tables $design $fixed $corner [expr {$vin + $vgs}]]
+        set capacitance [node_capacitance $tables $design $fixed $corner $vin $vgs $cb]
+        set vgs [expr {$vgs - $current * [leak_time $design $lead_ns] / $capacitance}]
+    }
     set ron_um [empis::table::lookup [dict get $tables main $corner] ron_ohm_um $vin $vgs 0.0]
     set bottom [bottom_ron $tables $design $fixed $corner $cap]
     set cs [expr {[dict get $fixed cs_units] * $unit}]
@@ -735,9 +748,11 @@ proc empis::size::predictions {tables design fixed result} {
     set width [dict get $result width]
     set corner [dict get $width corner]
     set cap [dict get $width cap]
+    # Ron at the time empis predict reads it
+    set lead [expr {$empis::predict::ron_lead * 1e9}]
     set ron {}
     foreach vin [input_levels $design] {
-        lappend ron [dict get [settling $tables $design $fixed $corner $cap $vin] ron]
+        lappend ron [dict get [settling $tables $design $fixed $corner $cap $vin $lead] ron]
     }
     set tau [dict get [settling $tables $design $fixed $corner $cap [dict get $width vin]] tau]
 

@@ -1,0 +1,47 @@
+# Sizes of the sampler_0v7 design point as empis size writes them, for tests/predict.test
+array set ::size {
+    cs_units 4
+    cb_units 10
+    main_w 4
+    main_fingers 2
+    unit_w 6.75
+    cd_units 6
+    main_l 0.35
+    plate_w 4
+    body_w 0.42
+    connect_w 4
+    connect_l 0.5
+    helper_w 2
+    discharge_w 5
+    clamp_w 8
+    clamp_l 0.5
+    recharge_w 3
+    nor_n_w 0.42
+    nor_p_w 1.5
+    bottom_w 3
+    doubler_clamp_w 2
+    doubler_clamp_l 0.5
+    doubler_up_w 2
+    doubler_up_l 0.5
+    doubler_down_w 8
+    inv1_n_w 3
+    inv1_p_w 9
+    inv1_p_l 0.35
+    inv2_n_w 3
+    inv2_p_w 4
+    inv2_p_l 0.4
+    inv3_n_w 0.42
+    inv3_p_w 0.84
+    inv3_p_l 0.35
+    inv7_n_w 2
+    inv7_p_w 5
+    inv7_p_l 0.4
+    inv4_n_w 2
+    inv4_p_w 6
+    nand_n_w 3
+    nand_p_w 2
+    nand_p_l 0.35
+    nand_keeper_w 0.42
+    nand_keeper_l 1
+    finger_w_max 5
+}
