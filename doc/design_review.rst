@@ -336,12 +336,14 @@ case names the review's own runs.
        weaker INV4 PMOS (3 µm) passes on the schematic but fails the other edge on its layout
        (main switch off −0.651 ns before PH2 at ss_cold).
      - serious
-     - None in this change. The margin is 16 %, under the 20 % design target of the boost-network
-       note, and it rests on gate wiring that the sizing does not size. A repair would size the
-       discharge chain with the switch or start the discharge from GB by logic rather than delay;
-       it is an open point.
-     - boost bench on the extracted layout at every corner (``phase_order``, 1.16 ns at ff_hot in
-       the clean-clone CI of commit 1833263), the crossing study of the sizing note
+     - Not fixed. The margin is 16 %, under the 20 % design target of the boost-network note, and
+       it rests on gate wiring that the sizing does not size. Eight sizing runs of the bench
+       repairs (B0 to B8 of the boost-network note, section "Order margin on the schematic") found
+       no sizes that reach 1.2 ns on the schematic without losing the cold corners of the layout.
+       A repair needs a change of the layout's wiring or of the discharge topology, with its own
+       review. Open point.
+     - boost bench on the extracted layout at every corner (``phase_order``), the runs B0 to B8,
+       the crossing study
    * - R-2
      - THD with the 4 µm switch at the slow cold corner.
      - none found
@@ -372,10 +374,12 @@ case names the review's own runs.
        0.00042 % and LVS passes. In the extraction the coupling from the Cs bottom plates to the
        Cb bottom plates rises from 0.19 fF (four units) to 2.19 fF (five).
      - minor
-     - None in this change, which keeps four units. The layout generator's array is the suspect,
-       and the noise target was moved to 17.5 µVrms on the strength of this run. Once the
-       coupling is removed, Cs should be decided again against 17 µVrms. Open point.
-     - not covered: no test or run of the project holds a five-unit layout
+     - Fixed in the bench repairs. The reading came from the bench, whose reference was the
+       readout of the period in which the input steps back: 0.146 fF from INP to BP (and INN to BN)
+       on the five-unit layout couples 153 µV into it (case S-12 below). The mended settle bench
+       leaves out the rows of the step periods and reads five units at 0.00253 % at worst
+       (sf_cold, run r6), so the noise target is back at 17 µVrms with five units.
+     - ``tests/settle.test`` settle-7.7 and settle-7.8, the settle bench at every corner
    * - R-7
      - Noise of four units at the low capacitor corner and 85 °C.
      - none found
@@ -472,3 +476,144 @@ low moved the figure by 2.2 %), and the clock-net allowance equal to the extract
        of this change.
      - ``tests/misses``, the noise bench's held GB on the layout (``doc/noise.md``)
 
+
+Cases from the bench repairs
+----------------------------
+
+This change made the settle bench transfer in every period and add the residual at the end of
+track, took the start-of-track paths of the boost bench as on from before PH2 falls, picked the
+Cb corner before rounding, closed smaller holes in the prediction tests and returned Cs to five
+units. The first three cases were found by reading the benches and the sizing. The settle bench
+change was reviewed after it was written and before the sign-off, by a helper given the request,
+the plan and a description of the change, with 21 ngspice runs of its own on copies of the
+five-unit extracted deck (run r6), mostly at sf_cold. Those are cases S-1 to S-13. The review did
+not run the schematic deck, signoff, the test suite or the thd bench, and ran the ±0.25 V, quarter
+width and long-hold cases only at sf_cold, tt and fs_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The settle bench took its reference after withheld transfers, with Cs unemptied and SP and BP
+       floating for several hold phases, a state the integrator never reaches. On the schematic at
+       sf_cold it read 0.00196 %, where a transfer in every period shows a step memory of
+       0.00078 %. Of the 11 µV it read, 6.6 µV was the offset of the reference state, which with the
+       other sign would have cancelled a real error.
+     - serious
+     - Transfer in every period. The reference is a sample seven periods after the step, and the
+       two samples before it must agree with it within a millionth of the step. The residual
+       (V(INP) − V(VCM)) − (V(SP) − V(BP)) at the end of track is added to the memory, both as
+       magnitudes. The rows of the periods in which the input steps are not used.
+     - ``tests/settle.test`` settle-7.1 to settle-7.8 (offsets of each sign, a sample still
+       moving), settle-2.4 to settle-2.7, settle-3.4 and settle-3.5, ``tests/design.test``
+       design-settle-residual, fault ``slow_track_settling``
+   * - R3-2
+     - The boost bench looked for the connect and helper paths only as a rising crossing after PH2
+       falls. A connect PMOS on from 2.5 ns before PH2 falls read order_ns 2, as a clean record
+       does, because the later helper crossing was taken, and a path on all through hold was
+       missed the same way.
+     - serious
+     - A path that conducts as PH2 falls is taken as on from its last rise through 0.4 V in that
+       hold phase, or from the PH2 rise where it conducted all through hold.
+     - ``tests/boost.test`` boost-7.10 to boost-7.16
+   * - R3-3
+     - ``empis size`` picked the corner that decides Cb on whole units. With 780 fF needed at tt
+       27 °C and 800 fF at fs 85 °C, both nine units, tt 27 °C was named, and the VGS prediction
+       moved to a corner with more margin.
+     - minor
+     - The corner is picked on the capacitance before rounding.
+     - ``tests/size.test`` size-4.4 and size-4.5 (both orders)
+   * - S-1
+     - Sense of the bottom-plate term. The tracking current flows from INP through the main
+       switch, Cs and the bottom-plate switch into VCM, so both drops have the same sign in a half.
+       Against the charge that the readout received, the sum of the drops holds (1708 µV against
+       1778 µV for a main switch at an eighth of its width) and their difference does not (180 µV).
+     - none found
+     - The residual adds the two drops.
+     - ``tests/design.test`` design-settle-residual, fault ``slow_track_settling``
+   * - S-2
+     - No test held the sense of the residual. One main-switch finger with 0.42 µm bottom-plate
+       switches reads 0.0133 % at sf_cold with the sum and about 0.003 % with the difference.
+     - minor
+     - A planted fault of the sign-off draws a single main-switch finger and 0.42 µm bottom-plate
+       switches and must fail the settling row.
+     - fault ``slow_track_settling``
+   * - S-3
+     - A slow switch. With the main switch at a quarter of its width the bench reads 0.0262 % at
+       sf_cold (memory alone 0.00063 %) and 6.15 % at fs_cold.
+     - none found
+     - 
+     - the review's runs main4_sf and main4_fs
+   * - S-4
+     - At sf_cold the boosted gate reaches 90 % of its VGS 45 ns into track, so the track window is
+       about 70 ns, not the 108 ns that the width equation takes from ``gate_rise_ns``. The
+       settling margin is large there (τ 2.27 ns).
+     - minor
+     - Not fixed in this change. The gate rise time is to be computed by the sizing.
+     - none yet
+   * - S-5
+     - sf_cold reads the worst settling only through the memory. fs_cold has the least margin on
+       the track (τ 4.98 ns), and the quarter-width switch fails there by far the most.
+     - minor
+     - The first sizing note names both corners.
+     - the settle bench at both corners
+   * - S-6
+     - Reading at the PH1 edge against the bottom-plate opening. Tracking goes on until the opening,
+       so the PH1 edge over-reads the track's share (0.0241 % against 0.0083 % delivered for the
+       quarter-width switch). At the 0.4 V crossing of GB − VCM the residual moves from 36 µV to
+       145 µV within 0.5 ns at zero input.
+     - none found
+     - The residual is read at the PH1 edge.
+     - ``tests/settle.test`` settle-1.2 and settle-1.3
+   * - S-7
+     - The charge that the end-of-track edges move is not exactly linear in the input. Against
+       half of the ±0.5 V samples, ±0.25 V steps are off by 19.7 µV at fs_cold (0.0039 % of
+       0.5 V), 9.4 µV at tt and 2.0 µV at sf_cold. The settling row counts none of it.
+     - minor
+     - Not fixed. It is distortion of the sampling edges, which the thd row holds (−90 dBc or
+       better at the cold corners), and it is under the settling limit. A step pair of ±0.25 V in
+       the bench would bound it. Open point.
+     - none in the settling row
+   * - S-8
+     - ``opening_residual_pct`` carried the residual at zero input, 100 µV at fs_cold against an odd
+       part of 3.75 µV.
+     - minor
+     - It is taken against the same reading in the settled period before the step.
+     - ``tests/settle.test`` settle-1.4
+   * - S-9
+     - The settled check against solver error and slow decay. Rows 14 and 15 agree with row 16
+       within 6e-10 of the step at reltol 1e-4, reltol 1e-5 moves the figure from 0.002535 % to
+       0.002551 %, and a 41-period hold shows no drift.
+     - none found
+     - 
+     - the review's runs reltol5_sf and long_sf
+   * - S-10
+     - A memory that falls by 1 % a period passes the settled check with up to about 0.005 %
+       hidden.
+     - minor
+     - Not fixed. No such memory showed in 10 µs at sf_cold. Open point.
+     - the review's run long_sf
+   * - S-11
+     - The five-unit figure of 0.00253 % at sf_cold. It reruns to 0.002535 %, nearly all memory that
+       scales with the step. Its residual part is the leakage of the ideal readout switches.
+     - none found
+     - 
+     - the review's runs base_sf and roff_sf
+   * - S-12
+     - The old bench's 0.034 % for five units. The old deck on the five-unit layout reads 0.0338 %
+       at fs_cold on the upward step only, whose reference is the transfer in which the input
+       steps back.
+     - none found
+     - See R-6.
+     - ``tests/settle.test`` settle-7.7 and settle-7.8
+   * - S-13
+     - A comment of the design point named a document by file name.
+     - minor
+     - It names the document by title and section.
+     - none

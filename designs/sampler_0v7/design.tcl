@@ -16,7 +16,7 @@ array set ::design {
     ph2_fall_ns 240
     edge_ns 1
 
-    noise_target_uvrms 17.5
+    noise_target_uvrms 17
     settle_error 1e-4
     gate_rise_ns 7
     tau_fraction 0.83
@@ -37,10 +37,12 @@ array set ::design {
     wire_cdb_ff 72.3
 }
 
-# The noise target is 17.5 uVrms, not the 17 uVrms of the plan: at the kit's
-# low capacitor corner a 6.75 um unit is 13.4 % under nominal, so 17 uVrms
-# needs 4.15 units. A fifth unit gave 0.034 % settling error on the extracted
-# layout (doc/sizing.md), and a sixth would not fit the area row.
+# The noise target is that of the plan. At the kit's low capacitor corner a
+# 6.75 um unit is 13.4 % under nominal, so 17 uVrms needs 4.15 units and the
+# sizing takes five. An earlier settle bench read 0.034 % for five units on the
+# extracted layout; that was charge from the input step in the readout of its
+# own period, which the present bench leaves out (first sizing note, section
+# Settle bench).
 #
 # The wiring allowance (fF per half) is the mean of the two halves of the
 # sign-off extraction of commit 692f946, read by studies/sizing/wiring.tcl.

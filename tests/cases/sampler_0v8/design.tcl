@@ -16,7 +16,7 @@ array set ::design {
     ph2_fall_ns 490
     edge_ns 1
 
-    noise_target_uvrms 17.5
+    noise_target_uvrms 17
     settle_error 1e-4
     gate_rise_ns 7
     tau_fraction 0.83

@@ -11,8 +11,9 @@ end (4 MHz clock, 20 kHz band, OSR 100), the input of the second-order single-lo
 input-feedforward loop of the thesis, Section 4.2 (Figure 4.1). Each half has an nfet_01v8_lvt
 main switch in an isolated p-well whose body follows the input during track, a bootstrap capacitor
 that is recharged to VDD in hold and placed between gate and input in track (the thesis,
-Section 3.2.2, Figure 3.3), a bottom-plate switch driven from a small clock doubler, and four unit
-MIM capacitors of Cs in a common-centroid array. The sampling order (bottom-plate switch, then main
+Section 3.2.2, Figure 3.3), a bottom-plate switch driven from a small clock doubler, and five unit
+MIM capacitors of Cs in an array shared by both halves. The array is centred along its rows, and
+with an odd count the centroids of the two halves lie a fifth of a pitch apart across them. The sampling order (bottom-plate switch, then main
 switch, then Cb recharge) is built into the block.
 
 ## Set-up
@@ -32,8 +33,9 @@ calls `make test` and prints the bench times and the open items of `signoff/pend
 
 The two commands expect the machine to have ngspice, xschem, Magic, netgen, KLayout, GNU make,
 tclsh, the `signoff` command and sky130A under `$PDK_ROOT`. They are not installed by the project.
-`.ci/run` checks that each is there and stops with the names of those that are missing. It installs
-only Debian's tcl8.6 (where tcltest is missing) and gnuplot-nox (where gnuplot is missing).
+`.ci/run` checks that each is there and stops with the names of those that are missing, and it
+takes `/opt/pdk` where `PDK_ROOT` is not set. It installs only Debian's tcl8.6 (where tcltest is
+missing) and gnuplot-nox (where gnuplot is missing).
 
 ## Results
 
@@ -125,46 +127,16 @@ Tests that fail today stay in the suite and are listed, with their figure and re
 
 ## CI
 
-`.ci/run` installs tcl8.6 and gnuplot-nox where they are missing, makes `$HOME/.xschem`, runs
+Besides the packages and checks of the Set-up section, `.ci/run` makes `$HOME/.xschem`, runs
 `make test`, and prints the sweep times of the device tables (the standard set and the design
 point's own tables), the run time of every bench from the sign-off logs and the open items of
 `signoff/pending`.
 
-A clean clone of commit c5a379a (the noise bench, the current estimate and `empis figures`), run
-with an empty HOME under `taskset -c 0,1`, took 2690 s (45 minutes) and exited 0 with SIGNOFF OPEN.
-The device tables took 78.5 s and the design point's tables 21 s, the 1003 tests and the plots
-came before the sign-off, the sign-off rows 1429 s and the five faults 868 s, and the three tests
-of `tests/signed` ran last. Of the bench run time the 16 thd runs took 2507 s at two at a time,
-boost 179 s and settle 143 s for six runs each, and the noise bench 11 s for its six runs. A
-review helper ran short ngspice jobs on the other six cores for part of that time. In
-core-minutes (wall time times the two cores, an upper bound) the flow is about 3 for the tables,
-42 for the thd runs, 6 for the other benches, 29 for the faults and 11 for the sizing, netlists,
-layout, plots and tests. The commits after c5a379a add one planted sizing to `tests/signed`,
-about half a minute on two cores, and were not timed on two cores.
-
-A clean clone of commit 1833263 (the block as `empis size` sizes it), run with an empty HOME under
-`taskset -c 0,1`, took 2546 s (42 minutes): device tables 96 s and the finger tables 11 s, 885
-tests, sign-off rows 1323 s, faults 892 s (each quarter-Cb fault now builds its own device tables
-in its copy), and the 16 thd runs 2277 s of run time at two at a time (boost 191 s, settle 151 s
-for six runs each and one fault run). A clean clone of the same commit on the other six cores
-(`taskset -c 2-7`) ran at the same time and took 1666 s, so the two shared the machine's memory
-and caches; the 2-core figure is not from an idle machine. In core-minutes (wall time times the two cores, an upper
-bound) the flow is about 4 for the tables, 38 for the thd runs, 6 for the boost and settle runs,
-30 for the faults and 10 for the sizing, netlists, layout, plots and tests before the sign-off.
-
-A clean clone of commit 0f2b2dd (the repaired boost network), run with an empty HOME under
-`taskset -c 0,1` with nothing else running on the machine, took 2679 s (45 minutes): device tables
-73 s, sign-off rows 1594 s, faults 954 s, and the 16 thd runs 2778 s of run time at two at a time
-(boost 229 s, settle 163 s for six runs each). The same clone on all 8 cores took 1060 s.
-
-An earlier clean clone, of commit 78c3f32, took 5338 s (89 minutes) under `taskset -c 0,1` on an
-otherwise idle 8-core machine, against the 60-minute limit. Of that, the device tables
-took 122 s, the sign-off rows 3261 s and the faults 1848 s. The thd bench dominates: its 16 runs
-sum to 5761 s of run time at two runs at a time, and the cb_quarter_thd fault adds six more. An
-earlier run of commit ba94c6d (the sweep, before its tests and plots) took 5423 s in the same way,
-but with other simulations on the remaining six cores. Why one thd run takes about 174 s on
-0f2b2dd against about 360 s on 78c3f32 has not been traced; the boost network and its layout are
-the only circuit change between them.
+A clean clone of commit fd1efaf took 1796 s on all eight cores of this machine, and one of commit
+c5a379a took 2690 s under `taskset -c 0,1`, both with an empty HOME and ending with SIGNOFF OPEN. In
+core-minutes (wall time times the two cores, an upper bound) the 2-core run was about 3 for the
+tables, 42 for the thd runs, 6 for the other benches, 29 for the faults and 11 for the sizing,
+netlists, layout, plots and tests.
 
 ## Status
 

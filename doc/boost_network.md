@@ -189,3 +189,40 @@ at every crossing (`doc/crossings.md`). boost_current has 5.6 % of margin at fs_
 the crossing fs_hot_high. These are the figures of the hand sizes. With the sizes of `empis size`
 (a 4 µm main switch and ten Cb units, `doc/sizing.md`) boost_current has 7.4 % of margin, but the
 bottom-plate step of phase_order falls to 1.16 ns at ff_hot, 16 % over the row.
+
+## Order margin on the schematic
+
+The boost-network note sets a design target of 20 % over each row, so the switching sequence
+should hold 1.2 ns. With five Cs units it holds 1.19 ns on the extracted layout (bottom-plate step
+at ff_hot) and 0.65 ns on the schematic (ff_hot, and 0.91 ns at tt and 0.95 ns at fs_hot), where
+the row's 1 ns is missed (review case R-1). We tried to widen the bottom-plate step by sizing in
+the runs below. Each is `boost` of `signoff sim` on the schematic and on the extraction of a copy
+of the five-unit tree (the sizes of `empis size` with the plan's 17 µVrms, run r6) with the sizes
+named, made by a script that did what `studies/boost_network/attempt.sh` now does without its
+settle runs. The committed script itself was not run for these rows. The schematic column is the
+bottom-plate margin at ff_hot, the others are figures of the extracted layout.
+
+| Run | Change | Schematic, ff_hot (ns) | Extracted, least (ns) | main_ph2 ss_cold / sf_cold (ns) | boost_current fs_hot (µA) |
+|---|---|---|---|---|---|
+| B0 (r6) | none | 0.652 | 1.194 (ff_hot) | 2.127 / 1.290 | 4.68 |
+| B1 | discharge devices 3 µm, INV4 10/3 µm | 0.785 | not run | not run | not run |
+| B2 | discharge devices 2.5 µm, INV4 12/4 µm | 0.880 | 1.149 (ss_cold, recharge_connect) | 1.369 / 1.671 | 4.78 |
+| B3 | B2, doubler pull-down 4 µm | 0.996 | −0.196 (ss_cold) | −0.196 / 1.511 | 4.71 |
+| B5 | B2, INV4_N 8 µm | 0.929 | 1.251 (ss_cold) | 1.251 / 1.810 | 4.85 |
+| B6 | INV4 12/4 µm only | 0.630 | 1.059 (ff_hot) | 2.490 / 1.604 | 4.86 |
+| B7 | discharge devices 2 µm, INV4 15/5 µm | 1.026 | 0.578 (ss_cold) | 0.578 / 1.521 | 4.83 |
+| B8 | B2, INV2_N 6 µm | 0.882 | 1.091 (ss_cold) | 1.091 / 1.347 | 4.79 |
+
+No run reaches 1.2 ns on the schematic, and every run that gains on the schematic loses at the
+cold corners of the layout. The bottom-plate step at ff_hot is the time from GB − VCM falling
+through 0.4 V to the gate discharge, and every delay that can be added there (a weaker discharge
+stack, a lower INV4 threshold, a slower GB) grows two to four times at ss_cold and sf_cold, where
+the main switch must still be off 1.2 ns before PH2. On the layout the end-of-track chain carries
+about twice the load of the schematic (24.5 fF of wiring on PH1DB and 25 fF on each boosted gate,
+against about 12 fF and 25 fF of gates), so sf_cold has only 0.09 ns of room over 1.2 ns while
+ff_hot on the schematic needs 0.55 ns more. A stronger INV4 buys time at the cold corners, but it
+loads GB and costs 0.1 µA to 0.2 µA of boost current, and it moves the start-of-track margin at
+ss_cold to 1.1 ns. A repair has to take the slow PMOS edges out of the path that times the main
+switch at the cold corners, for example with less wiring on PH1DB and the gates, or a discharge
+that waits on GB through a threshold set by an NMOS. Both change the plan's layout or topology and
+need their own review first, so the committed sizes stay as they are and R-1 stays open.

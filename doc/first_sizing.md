@@ -203,28 +203,75 @@ complete.
 
 ## Settle bench
 
-The plan's settle bench compared the first sample after a step with one taken eight periods later.
-Because the readout empties Cs in every PH2, both samples start from an empty capacitor and carry the
-same settling error, so their difference is close to zero for any switch. We checked this with a
-prototype run at tt of a deliberately slow sampler (main switch 0.5 µm in one finger): with a
-transfer in every period the bench read 0.0000 % for both steps. The present settle bench reads
-0.0201 % for the same slow switch (worse step, 0.0197 % for the other), in a run of
-`signoff sim signoff/sampler.toml settle --corner tt` on the extracted layout of commit 692f946
-with main_w 0.5 and main_fingers 1 and the other sizes as committed. The figure of 0.0027 % quoted
-here before came from a prototype of the withheld-transfer bench with the sizes of that time.
+The integrator empties Cs in every PH2, so every track phase starts from an empty capacitor, and
+the settle bench does the same: its ideal readout transfers the charge of Cs in every period. The
+error of a step then has two parts, and the bench adds their magnitudes.
 
-The bench now withholds the transfer in the seven periods before each reference sample, so that Cs
-keeps settling over eight track phases and the reference is fully settled. The first sample after
-each step still starts from an empty Cs, as it does in the integrator.
+The first is the step memory, the part of the first sample after the step that depends on the
+samples before it (charge left on Cb, the body or the plates). It is the first sample against a
+sample seven periods later at the same input. The two samples before that reference must agree
+with it within a millionth of the step, or the bench fails, so the reference is one that the
+integrator reaches and not a sample that is still moving. The input steps at 0.72 of the period,
+during the transfer of rows 8, 17 and 24, and the charge that the step couples into the readout of
+its own period lands in those rows. They are not used.
 
 | Row of settle.dat | Sample |
 |---|---|
-| 8 | settled, zero input |
+| 7 | settled, zero input |
 | 9 | first after the +0.5 V step (0.6 V on the positive side) |
-| 17 | settled, +0.5 V |
-| 24 | settled, zero input |
+| 16 | settled, +0.5 V (rows 14 and 15 must agree with it) |
+| 23 | settled, zero input |
 | 25 | first after the −0.5 V step (0.1 V on the positive side) |
-| 33 | settled, −0.5 V |
+| 32 | settled, −0.5 V (rows 30 and 31 must agree with it) |
 
-The error of each step is the difference between its first and its settled sample over the measured
-step, and the bench reports the worse of the two.
+The second is the exponential residual of the track, which both samples of the memory share and
+which the memory therefore cannot see. It is the voltage that Cs has not yet taken from the input,
+(V(INP) − V(VCM)) − (V(SP) − V(BP)), differential over both halves, read where PH1 starts to fall in
+the first track after the step and divided by the differential input. The tracking current drops
+voltage across the main switch and the bottom-plate switch in the same sense, so the two drops add:
+the residual is (V(INP) − V(SP)) + (V(BP) − V(VCM)) on each half. The deck writes it with GB − VCM
+and the input to `settle_edge.dat` at full resolution.
+
+The residual is read at the PH1 edge and not later, because the end-of-track edges then move
+charge onto the plates. At the 0.4 V crossing of GB − VCM, where the boost bench takes the
+bottom-plate switch as open, the residual of the schematic reads 0.02 % to 0.04 % at tt and the
+cold corners, of opposite sign for the two steps, and it moves by about 100 µV in the 0.5 ns after that
+crossing (review case S-6 of the bench repairs). The
+bench prints it as `opening_residual_pct`, against the same reading in the settled period before
+the step, and does not count it. Its part that is not linear in the input is distortion, which the
+thd row holds.
+
+The bench was checked against a slow switch (review case S-3 of the bench repairs): with the
+main switch at a quarter of its width, on the five-unit extracted layout at sf_cold, it reads
+0.0262 %, of which the memory alone is 0.00063 %. The two parts have different worst corners. The
+memory is largest at sf_cold, while the track itself has the least margin at fs_cold (τ 4.98 ns
+against 2.27 ns at sf_cold, case S-5), where the same slow switch reads 6.15 %. The sign-off
+plants a slow track as the fault `slow_track_settling` (`tests/faults/slow_track.patch`: one 2 µm
+main-switch finger and 0.42 µm bottom-plate switches). In the sign-off of the five-unit block it
+read 0.28 % at fs_cold, 0.39 % at ss_cold, 0.11 % at fs_hot and 0.015 % at sf_cold, past the row, and
+0.0045 % at tt and 0.0006 % at ff_hot.
+
+On the four-unit block (the sizes of commit fd1efaf), in `signoff sim` runs of each bench on
+copies of that commit (the old bench's extracted figures are those of its clean-clone CI):
+
+| Corner | Old bench, schematic (%) | Mended bench, schematic (%) | Old bench, extracted (%) | Mended bench, extracted (%) |
+|---|---|---|---|---|
+| tt | 0.00033 | 0.000030 | 0.00015 | 0.000038 |
+| fs_cold | 0.00054 | 0.000059 | 0.00037 | 0.000095 |
+| ss_cold | 0.0011 | 0.00020 | 0.00058 | 0.00016 |
+| ff_hot | 0.00047 | 0.00013 | 0.00021 | 0.00026 |
+| fs_hot | 0.00039 | 0.00066 | 0.00032 | 0.0017 |
+| sf_cold | 0.0020 | 0.00080 | 0.0043 | 0.0034 |
+
+The mended bench reads more than the old one at ff_hot and fs_hot, where nearly all of its figure
+is the residual at the end of track (0.0017 % at fs_hot on the layout, with a memory under
+0.000001 %). That residual stands in every period as a drop across the switches, which we take
+to be leakage at 85 °C (not traced), and the old bench's two samples shared it. At sf_cold nearly
+all of the figure is memory.
+
+The old bench withheld the transfer in the seven periods before each reference, so Cs kept
+settling, unemptied and with SP and BP floating, through several hold phases. That state never
+occurs in the integrator. At sf_cold on the schematic its reference carried 6.6 µV of its own, which
+the old bench read as error. On the five-unit layout the old bench read 0.023 % to 0.034 % on the
+upward step (run eq1 of the sizing note), because its reference is the transfer during which the
+input steps back: 0.146 fF from INP to BP on that layout couples 153 µV into it.

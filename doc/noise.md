@@ -43,37 +43,40 @@ One run takes about 1.2 s of ngspice on the schematic and about 3 s on the extra
 
 ## Results
 
-Sign-off of the sized block on its extracted layout (`make` on the working tree that became
-commits ed24f25 to bdad1d7, with the sizes of `designs/sampler_0v7/sizes.tcl`):
+Sign-off of the sized block, with five Cs units, on its extracted layout (`signoff run` on the
+working tree of the bench repairs, before its commit):
 
 | Corner | inband_uvrms (µVrms) | Held Cb (V), positive half | Held GB (V) |
 |---|---|---|---|
-| tt | 12.95 | 0.652 | 1.241 |
-| fs_cold | 11.75 | 0.647 | 1.219 |
-| ss_cold | 11.82 | 0.645 | 1.230 |
-| ff_hot | 15.21 | 0.643 | 1.201 |
-| fs_hot | 15.09 | 0.640 | 1.187 |
-| sf_cold | 10.66 | 0.650 | 1.229 |
+| tt | 11.61 | 0.649 | 1.240 |
+| fs_cold | 10.53 | 0.645 | 1.218 |
+| ss_cold | 10.59 | 0.642 | 1.229 |
+| ff_hot | 13.64 | 0.641 | 1.200 |
+| fs_hot | 13.54 | 0.638 | 1.186 |
+| sf_cold | 9.56 | 0.648 | 1.227 |
 
-The worst corner is ff_hot at 15.2 µVrms, 24 % under the row. The two hot corners with low
-capacitors are the worst, as kT/C says. On the schematic netlist the same corners read 11.2 to
+The worst corner is ff_hot at 13.6 µVrms, 32 % under the row. The two hot corners with low
+capacitors are the worst, as kT/C says. With four units (commits ed24f25 to bdad1d7) the same
+corners read 10.66 µVrms to 15.21 µVrms. On the schematic netlist of four units they read 11.2 to
 16.2 µVrms (`signoff sim signoff/sampler.toml noise --schematic`), about 7 % higher than on the
 layout.
 
 ## Hand figure and prediction
 
-At tt the sign-off figure is held against 2kT/(OSR·Cs) with the drawn Cs, four units of 95.2 fF
-(the unit of the capacitor table at the nominal corner), 380.9 fF. That gives 14.75 µVrms
-against the 12.95 µVrms of the bench, so the bench reads 12 % low. `empis size` predicts the noise
+At tt the sign-off figure is held against 2kT/(OSR·Cs) with the drawn Cs, five units of 95.2 fF
+(the unit of the capacitor table at the nominal corner), 476.1 fF. That gives 13.19 µVrms
+against the 11.61 µVrms of the bench, so the bench reads 12 % low. `empis size` predicts the noise
 at 85 °C and the low capacitor corner from the same expression with the drawn Cs at that corner,
-17.32 µVrms. `empis figures` holds it against the sign-off figure at every signed-off corner at
+15.49 µVrms. `empis figures` holds it against the sign-off figure at every signed-off corner at
 85 °C with low capacitors, ff_hot and fs_hot, and the hand figure against tt, each within 20 %:
 
 | What | Corner | Prediction | Sign-off | Error |
 |---|---|---|---|---|
-| kT/C noise | ff_hot | 17.32 µVrms | 15.21 µVrms | +13.9 % |
-| kT/C noise | fs_hot | 17.32 µVrms | 15.09 µVrms | +14.7 % |
-| 2kT/(OSR·Cs), drawn Cs | tt | 14.75 µVrms | 12.95 µVrms | +13.9 % |
+| kT/C noise | ff_hot | 15.49 µVrms | 13.64 µVrms | +13.5 % |
+| kT/C noise | fs_hot | 15.49 µVrms | 13.54 µVrms | +14.4 % |
+| 2kT/(OSR·Cs), drawn Cs | tt | 13.19 µVrms | 11.61 µVrms | +13.6 % |
+
+These are the figures of `empis figures` after the sign-off above.
 
 A factor of two in the prediction, planted by `tests/faults/predict_noise_double.patch`, fails
 the comparison (`tests/signed/figures.test`).
@@ -92,15 +95,16 @@ two causes, each with its own ngspice runs:
   the sampler (399.9 fF at tt): 14.17, 16.86 and 16.72 µVrms at tt, ff_hot and fs_hot, 9 % to
   11 % above the bench.
 
-So the figure that the integrator sees is about 10 % above the row's figure, and the prediction
-(17.32 µVrms) is about 3 % above that at ff_hot, not 14 %. The row is met by the sampled-charge
+So the figure that the integrator sees is about 10 % above the row's figure, and the four-unit
+prediction (17.32 µVrms) was about 3 % above that at ff_hot, not 14 %. The review's runs were made
+with four units and were not repeated with five. The row is met by the sampled-charge
 figure too, with 16 % to spare at ff_hot. The bench still measures the row as the plan defines
 it. A bench figure taken from the transferred charge is not built here, and is an open point of
 this change.
 
 ## Halved Cs
 
-The fault `cs_half_noise` plants a Cs equation that hands on two units instead of four, and
+The fault `cs_half_noise` plants a Cs equation that hands on two units instead of five, and
 rebuilds the sizes, the netlists, the benches and the layout from it. The noise row must then
 fail at some corner. In the sign-off run above it read 14.97 µVrms to 21.34 µVrms, past the row
 at ff_hot (21.34 µVrms) and fs_hot (21.14 µVrms), so the fault was caught. Its run had its hold sources on the

@@ -27,7 +27,7 @@ period and phase edges from the same file.
 
 | Key | Value | Used by |
 |---|---|---|
-| noise_target_uvrms | 17.5 | Cs |
+| noise_target_uvrms | 17 | Cs |
 | vgs_target_fraction | 0.85 | Cb (0.85·VDD at the end of track, top of the input range) |
 | settle_error, gate_rise_ns, tau_fraction | 1e-4, 7 ns, 0.83 | main switch width |
 | main_finger_w | 2 µm | the main switch is drawn in whole fingers of this width |
@@ -35,13 +35,15 @@ period and phase edges from the same file.
 | wire_clock_ff, wire_doubler_ff, wire_cdb_ff | 18.6, 75.5, 72.3 fF | wiring allowance of the driven clock nets, of GB with CDT, and of CDB, for the current estimate |
 | finger_w_max (in `::fixed`) | 5 µm | widest finger that the layout draws, also the finger width of the leakage tables |
 
-The plan asks for 17 µVrms. At the kit's low capacitor corner a 6.75 µm unit is 82.4 fF, 13.4 %
-under its nominal 95.2 fF (the plan took 11 %), so 17 µVrms needs 4.15 units. We tried five units
-(run eq1 below): the settle bench on the extracted layout then read 0.023 % to 0.034 % on the
-upward step at every corner, where four units read 0.0043 % at worst, and the schematic netlist of
-the same sizes read 0.0009 % at tt. The cause in the five-unit layout was not traced. A sixth unit
-would take the area past its row. The target is therefore 17.5 µVrms, which four units meet with
-17.3 µVrms at 85 °C and the low corner.
+The noise target is the plan's 17 µVrms. At the kit's low capacitor corner a 6.75 µm unit is
+82.4 fF, 13.4 % under its nominal 95.2 fF (the plan took 11 %), so 17 µVrms needs 4.15 units and
+the sizing takes five. A first trial of five units (run eq1 below) read 0.023 % to 0.034 % on the
+settle bench of that time, and the target was moved to 17.5 µVrms for four units. That reading
+came from the bench and not from the circuit. Its reference sample was the readout of the period in
+which the input steps back, and 0.146 fF from INP to BP on the five-unit layout couples 153 µV
+into it (the first sizing note, section Settle bench). The mended bench reads five units at
+0.0025 % at worst (sf_cold) on the extracted layout, and the block is 9660 µm², so the target is
+back at 17 µVrms.
 
 The wiring allowance is the capacitance that the schematic lacks. `studies/sizing/wiring.tcl`
 reads it from an extracted netlist and sorts every parasitic capacitor of the boosted gate, the Cb
@@ -78,7 +80,9 @@ charge evenly at VDS = 0. The wiring allowance adds its share, and the clamp's o
 leakage columns lowers VGS until the boost bench samples it, 2 ns before PH1 falls. Junction
 capacitance is in no table (and not in the schematic netlist), and the helper and discharge
 transistors, which add mostly junction, are left out. Cb is then the expression turned round at
-the target, Cb = Q/(VDD − VGS), in whole units.
+the target, Cb = Q/(VDD − VGS). The corner that needs the most capacitance decides Cb, and its
+capacitance is then rounded up to whole units. Picking the corner on whole units would let a tie
+name the first corner in the kit's order, which may not be the one with the least margin.
 
 **The main switch width** follows from the settling budget. The track window is 115 − 7 = 108 ns,
 0.01 % needs 9.21 time constants, so τ must stay under 11.73 ns, and we design for 0.83 of that,
@@ -114,15 +118,20 @@ terminal pair of each device of the schematic is bounded by its two ranges. The 
 
 ## Result for the 0.7 V sampler
 
-`empis size` of the design point gives four units of Cs, ten of Cb and a main switch of 4 µm in
+`empis size` of the design point gives five units of Cs, ten of Cb and a main switch of 4 µm in
 two fingers, against 4, 12 and 10 µm in five fingers of the hand sizes. The decisions are printed
 in `build/sampler/sizing.md`:
 
 | Size | Hand | Sized | Decided at | Margin |
 |---|---|---|---|---|
-| cs_units | 4 | 4 | 85 °C, cap low | 17.3 µVrms against the 17.5 µVrms target |
+| cs_units | 4 | 5 | 85 °C, cap low | 15.5 µVrms against the 17 µVrms target |
 | cb_units | 12 | 10 | fs 85 °C, cap low, 0.6 V | 0.602 V at the end of track against 0.595 V |
-| main_w | 10 µm, 5 fingers | 4 µm, 2 fingers | fs −40 °C, cap low, 0.6 V | τ 5.56 ns against 9.73 ns |
+| main_w | 10 µm, 5 fingers | 4 µm, 2 fingers | fs −40 °C, cap low, 0.6 V | τ 6.74 ns against 9.73 ns |
+
+Until the bench repairs the design point had four units of Cs for a target of 17.5 µVrms, and the
+table below and the predictions of the next section were made with four units (τ 5.56 ns). Of
+the predictions only τ depends on Cs, and a run of `empis predict` on the five-unit build gives
+the other rows again to the printed digits.
 
 The hand sizes drew the main switch at twice its settling width for a pedestal mechanism that the
 first prototype runs showed (`doc/first_sizing.md`). On the repaired boost network that mechanism
@@ -137,27 +146,31 @@ not run:
 | w4 | Cs 4, Cb 12, 4 µm | 4.64 | 0.617 | 1.17 (ff_hot) | 0.0052 (sf_cold) |
 | w6 | Cs 4, Cb 12, 6 µm | 4.67 | 0.615 | 1.21 (ff_hot) | 0.0060 (sf_cold) |
 | w8 | Cs 4, Cb 12, 8 µm | 4.70 | 0.613 | 1.23 (ff_hot) | 0.0062 (sf_cold) |
-| eq1 | Cs 5, Cb 10, 4 µm | 4.68 | 0.602 | 1.19 (ff_hot) | 0.034 (fs_cold) |
+| eq1 | Cs 5, Cb 10, 4 µm | 4.68 | 0.602 | 1.19 (ff_hot) | 0.034 (fs_cold, bench of that time) |
 | eq2 (sized) | Cs 4, Cb 10, 4 µm | 4.63 | 0.603 | 1.16 (ff_hot) | 0.0043 (sf_cold) |
 
 The least phase_order margin moves to the bottom-plate step at ff_hot as the main switch narrows,
 because its gate discharges faster.
 
-The sign-off of the sized block on its extracted layout (clean-clone `.ci/run` of commit 1833263,
-whose sizes are the ones committed) met every measured row:
+The sign-off of the sized block with five Cs units on its extracted layout (`signoff run` on the
+working tree of the bench repairs, before its commit, with the sizes committed there) met every
+measured row. The four-unit block (clean-clone `.ci/run` of commit 1833263, with the settle
+bench of that time) is beside it:
 
-| Row | Worst | Corner | Limit |
-|---|---|---|---|
-| thd | −90.15 dBc | fs_cold | ≤ −70 dBc |
-| thd_mismatch | −96.0 dBc | tt sample 8 | ≤ −70 dBc |
-| settling | 0.0043 % | sf_cold | ≤ 0.01 % |
-| boost_current | 4.63 µA | fs_hot | ≤ 5 µA |
-| boost_vgs | 0.603 V | fs_hot | ≥ 0.56 V |
-| phase_order | 1.16 ns | ff_hot | ≥ 1 ns |
-| area | 8942 µm² | | ≤ 10000 µm² |
+| Row | Worst, five units | Corner | Worst, four units | Limit |
+|---|---|---|---|---|
+| thd | −91.0 dBc | fs_cold | −90.15 dBc | ≤ −70 dBc |
+| thd_mismatch | −97.3 dBc | tt sample 2 | −96.0 dBc | ≤ −70 dBc |
+| settling | 0.0025 % | sf_cold | 0.0043 % | ≤ 0.01 % |
+| noise | 13.6 µVrms | ff_hot | 15.2 µVrms | ≤ 20 µVrms |
+| boost_current | 4.68 µA | fs_hot | 4.63 µA | ≤ 5 µA |
+| boost_vgs | 0.602 V | fs_hot | 0.603 V | ≥ 0.56 V |
+| phase_order | 1.19 ns | ff_hot | 1.16 ns | ≥ 1 ns |
+| area | 9660 µm² | | 8942 µm² | ≤ 10000 µm² |
 
-The hand sizes gave −87.3 dBc, 0.0068 %, 4.72 µA, 0.610 V and 1.21 ns on the same rows. The
-terminal_voltage and noise rows have no bench yet.
+The fifth unit costs 1 % of boost current margin (6.4 % against 7.4 %), which was not traced to
+a device. The hand sizes gave −87.3 dBc, 0.0068 %,
+4.72 µA, 0.610 V and 1.21 ns on the same rows. The terminal_voltage row has no bench yet.
 
 ## Predictions against ngspice
 
@@ -184,6 +197,7 @@ ec42c7f, with Ron of the bottom-plate switch 0.97 kΩ instead of 2.17 kΩ in the
 | Ron | fs −40 °C, cap low | 0.475 V | 10.38 kΩ | 8.70 kΩ | +19.3 % | +9.0 % |
 | Ron | fs −40 °C, cap low | 0.6 V | 12.11 kΩ | 10.09 kΩ | +20.1 %, miss | +9.3 % |
 | τ | fs −40 °C, cap low | VCM to 0.6 V | 5.56 ns | 5.05 ns | +10.0 % | +8.3 % |
+| τ, five Cs units | fs −40 °C, cap low | VCM to 0.6 V | 6.74 ns | 6.18 ns | +9.0 % | |
 | VGS | fs 85 °C, cap low | 0.1 V | 641.1 mV | 660.9 mV | −19.8 mV, miss | −14.6 mV, miss |
 | VGS | fs 85 °C, cap low | 0.6 V | 601.7 mV | 617.5 mV | −15.8 mV, miss | −9.95 mV |
 | VGS slope | fs 85 °C, cap low | 0.1 V to 0.6 V | −39.4 mV | −43.4 mV | same sign | same sign |
@@ -206,8 +220,19 @@ taken from the first two columns with their log slope (DIBL), which brought the 
 −16.6 mV to −14.6 mV before the wiring on GB was added.
 
 Each prediction also has a planted patch in `tests/faults/` that doubles it, and
-`tests/predictions.test` shows that each patched run prints exactly twice the prediction of the
-built design against the same ngspice figure and fails its comparison, with the sizes unchanged.
+`tests/predictions.test` shows that each patched run prints twice the prediction of the built
+design against the same ngspice figure and fails its comparison, with the sizes unchanged.
+Doubling the whole VGS says little about a 10 mV bound, so one more patch doubles the charge that
+the boosted node hands to the gates and wiring on it inside the charge balance. It moves the two
+VGS predictions by −35.9 mV and −67.3 mV (605.2 mV and 534.4 mV against 660.9 mV and 617.5 mV of
+ngspice). A doubled gate charge of the main switch alone moves them by only −5.0 mV and −5.8 mV,
+which the bound cannot see, and it is not planted.
+
+Ron is predicted at the VGS of the time at which `empis predict` reads it, 10 ns before PH1 falls,
+after the clamp's leakage has drooped the gate over the track phase. At fs −40 °C, where Ron is
+decided, the droop is 3 µV to 5 µV, so this moved the Ron predictions by 0.01 %. `empis predict`
+also holds every sized value of the netlist (W, L and m of each device, the Cs, Cb and Cd units)
+against `sizes.tcl` before any run, so a netlist drawn with other sizes stops with the value named.
 
 ## Predictions against the sign-off
 
