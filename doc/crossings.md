@@ -101,3 +101,43 @@ became commits ed24f25 to bdad1d7:
 
 The worst corner is the signed-off ff_hot, 24 % under the row. The noise follows temperature and
 the capacitor corner alone, within 0.5 µVrms across the processes, as kT/C says.
+
+## Five Cs units and the mended settle bench
+
+With five Cs units and the settle bench that transfers in every period (the bench repairs), the
+boost and settle benches were run again at all sixteen corners on the extracted layout, and the
+boost bench on the schematic, with `signoff sim studies/crossings/crossings.toml boost`, the same
+with `settle`, and `boost --schematic`, on commit d2412ea. The thd bench was not run at the
+crossings.
+
+| Corner | boost_current (µA) | boost_vgs (V) | phase_order (ns) | settling (%) | phase_order, schematic (ns) |
+|---|---|---|---|---|---|
+| tt | 2.34 | 0.634 | 1.78 | 0.000039 | 0.905 |
+| fs_cold | 2.32 | 0.627 | 2.98 | 0.00011 | 1.41 |
+| ss_cold | 2.13 | 0.625 | 2.13 | 0.00010 | 2.21 |
+| ff_hot | 3.46 | 0.617 | 1.19 | 0.00026 | 0.652 |
+| fs_hot | 4.68 | 0.602 | 1.82 | 0.0017 | 0.952 |
+| sf_cold | 2.11 | 0.632 | 1.29 | 0.0025 | 2.58 |
+| ss_cold_high | 2.15 | 0.640 | 2.02 | 0.00019 | 2.22 |
+| fs_cold_high | 2.35 | 0.642 | 3.05 | 0.000085 | 1.42 |
+| sf_cold_low | 2.09 | 0.619 | 1.35 | 0.0019 | 2.58 |
+| ff_hot_high | 3.50 | 0.634 | 1.22 | 0.00018 | 0.657 |
+| fs_hot_high | 4.72 | 0.622 | 1.87 | 0.0010 | 0.969 |
+| sf_hot_high | 2.34 | 0.640 | 1.58 | 0.000027 | 0.824 |
+| ss_hot_high | 2.39 | 0.641 | 2.10 | 0.000049 | 1.06 |
+| ss_hot_low | 2.36 | 0.625 | 2.06 | 0.000057 | 1.06 |
+| tt_cold | 2.20 | 0.634 | 2.40 | 0.000046 | 1.19 |
+| tt_hot | 2.60 | 0.633 | 1.56 | 0.000069 | 0.813 |
+
+| Row | Worst signed-off | Worst crossing | Margin of the worst |
+|---|---|---|---|
+| boost_current | 4.68 µA, fs_hot | 4.72 µA, fs_hot_high | 5.6 % |
+| boost_vgs | 0.602 V, fs_hot | 0.619 V, sf_cold_low | 7.5 % |
+| phase_order | 1.19 ns, ff_hot | 1.22 ns, ff_hot_high | 19 % |
+| settling | 0.0025 %, sf_cold | 0.0019 %, sf_cold_low | 75 % |
+
+No row misses at any corner on the extracted layout, so no crossing becomes a signed-off corner.
+The least phase_order margin is the bottom-plate step at ff_hot, and the main switch's turn-off
+before PH2 at sf_cold follows at 1.29 ns. On the schematic the bottom-plate step misses the row's
+1 ns at three signed-off corners and four crossings (ff_hot_high, fs_hot_high, sf_hot_high and
+tt_hot), and is under 1.2 ns at ten of the sixteen corners (review case R-1).
