@@ -132,11 +132,11 @@ Besides the packages and checks of the Set-up section, `.ci/run` makes `$HOME/.x
 point's own tables), the run time of every bench from the sign-off logs and the open items of
 `signoff/pending`.
 
-A clean clone of commit fd1efaf took 1796 s on all eight cores of this machine, and one of commit
-c5a379a took 2690 s under `taskset -c 0,1`, both with an empty HOME and ending with SIGNOFF OPEN. In
-core-minutes (wall time times the two cores, an upper bound) the 2-core run was about 3 for the
-tables, 42 for the thd runs, 6 for the other benches, 29 for the faults and 11 for the sizing,
-netlists, layout, plots and tests.
+A clean clone with an empty HOME took 3117 s under `taskset -c 0,1` (commit d2412ea, with crossing
+runs on the other six cores for its first 20 minutes) and 1796 s on all eight cores (commit
+fd1efaf), both ending with SIGNOFF OPEN. In core-minutes (wall time times the two cores, an upper
+bound) the 2-core run is about 4 for the tables, 45 for the 16 thd runs, 7 for the other benches,
+36 for the six faults and 12 for the sizing, netlists, layout, plots and tests.
 
 ## Status
 
