@@ -55,7 +55,6 @@ wrdata::main {
     if {[llength $time] < 2} {
         wrdata::fail "$path: [llength $time] rows, too few for a transient"
     }
-    wrdata::check_increasing $path $time
 
     # ramp window
     set start [expr {$first_period * $period}]

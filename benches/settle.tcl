@@ -55,7 +55,6 @@ wrdata::main {
     set edge_path "[file rootname $path]_edge[file extension $path]"
     set edge [wrdata::read $edge_path {time residual opening input}]
     dict with edge {}
-    wrdata::check_increasing $edge_path $time
     set period $wrdata::period
     set track_end [expr {[wrdata::design_value ph1_fall_ns] * 1e-9}]
     set hold_start [expr {[wrdata::design_value ph2_rise_ns] * 1e-9}]

@@ -447,13 +447,22 @@ proc empis::size::node_capacitance {tables design fixed corner vin vgs cb} {
     expr {$cb + ($upper - $lower) / (2.0 * $delta)}
 }
 
+# Fall of VGS from its start value by the clamp's leakage until lead_ns before
+# PH1 falls, with that leakage and the node capacitance, as a dict
+proc empis::size::droop {tables design fixed corner vin start cb {lead_ns 2.0}} {
+    set current [clamp_leakage $tables $design $fixed $corner [expr {$vin + $start}]]
+    set capacitance [node_capacitance $tables $design $fixed $corner $vin $start $cb]
+    dict create droop [expr {$current * [leak_time $design $lead_ns] / $capacitance}] \
+        leakage $current capacitance $capacitance
+}
+
 # Boosted VGS at the start and at the end of track, as a dict
 proc empis::size::boost {tables design fixed corner vin cb} {
     set start [start_vgs $tables $design $fixed $corner $vin $cb]
-    set current [clamp_leakage $tables $design $fixed $corner [expr {$vin + $start}]]
-    set capacitance [node_capacitance $tables $design $fixed $corner $vin $start $cb]
-    set droop [expr {$current * [leak_time $design] / $capacitance}]
-    dict create start $start end [expr {$start - $droop}] droop $droop leakage $current capacitance $capacitance
+    set fall [droop $tables $design $fixed $corner $vin $start $cb]
+    set droop [dict get $fall droop]
+    dict create start $start end [expr {$start - $droop}] droop $droop leakage [dict get $fall leakage] \
+        capacitance [dict get $fall capacitance]
 }
 
 proc empis::size::corner_name {corner {cap ""}} {
@@ -500,9 +509,7 @@ proc empis::size::cb_needed {tables design fixed corner vin} {
         }
         set charge [sum [node_charge $tables $design $fixed $corner $vin $start]]
         set cb [expr {$charge / ($vdd - $start)}]
-        set current [clamp_leakage $tables $design $fixed $corner [expr {$vin + $start}]]
-        set capacitance [node_capacitance $tables $design $fixed $corner $vin $start $cb]
-        set next [expr {$target + $current * [leak_time $design] / $capacitance}]
+        set next [expr {$target + [dict get [droop $tables $design $fixed $corner $vin $start $cb] droop]}]
         if {abs($next - $start) < 1e-5} {
             set start $next
             break
@@ -598,9 +605,7 @@ proc empis::size::settling {tables design fixed corner cap vin {lead_ns ""}} {
     set cb [cb_total $tables $design $fixed $cap [dict get $fixed cb_units]]
     set vgs [start_vgs $tables $design $fixed $corner $vin $cb]
     if {$lead_ns ne ""} {
-        set current [clamp_leakage $tables $design $fixed $corner [expr {$vin + $vgs}]]
-        set capacitance [node_capacitance $tables $design $fixed $corner $vin $vgs $cb]
-        set vgs [expr {$vgs - $current * [leak_time $design $lead_ns] / $capacitance}]
+        set vgs [expr {$vgs - [dict get [droop $tables $design $fixed $corner $vin $vgs $cb $lead_ns] droop]}]
     }
     set ron_um [empis::table::lookup [dict get $tables main $corner] ron_ohm_um $vin $vgs 0.0]
     set bottom [bottom_ron $tables $design $fixed $corner $cap]
