@@ -529,6 +529,12 @@ width and long-hold cases only at sf_cold, tt and fs_cold.
      - minor
      - The corner is picked on the capacitance before rounding.
      - ``tests/size.test`` size-4.4 and size-4.5 (both orders)
+   * - R3-4
+     - VDD 5 % low (0.665 V), extracted: settling 0.37 % at ss_cold, phase_order −4.3 ns at
+       sf_cold.
+     - serious
+     - None. The block is specified at 0.7 V only (README).
+     - ``signoff sim`` settle and boost ``--at vdd=0.665``, commit acd12f7
    * - S-1
      - Sense of the bottom-plate term. The tracking current flows from INP through the main
        switch, Cs and the bottom-plate switch into VCM, so both drops have the same sign in a half.

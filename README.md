@@ -14,7 +14,11 @@ that is recharged to VDD in hold and placed between gate and input in track (the
 Section 3.2.2, Figure 3.3), a bottom-plate switch driven from a small clock doubler, and five unit
 MIM capacitors of Cs in an array shared by both halves. The array is centred along its rows, and
 with an odd count the centroids of the two halves lie a fifth of a pitch apart across them. The sampling order (bottom-plate switch, then main
-switch, then Cb recharge) is built into the block.
+switch, then Cb recharge) is built into the block. The block is specified at VDD = 0.7 V and has
+no tolerance below it: with VDD 5 % low (0.665 V) at −40 °C the main switch turns on later in
+track and with less gate drive, and the extracted layout fails the settling row at ss_cold
+(0.37 %), fs_cold (0.059 %) and sf_cold (0.049 %) and the phase_order row at ss_cold and sf_cold
+(`signoff sim signoff/sampler.toml settle --at vdd=0.665` and the same for `boost`, commit acd12f7).
 
 ## Set-up
 
